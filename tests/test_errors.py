@@ -32,6 +32,7 @@ def assert_failed(result, out, cause):
     ("nokit_model", "nokit_nfet"),
     ("missing_port", "port B"),
     ("uf_absent_1", "uf_absent_1"),
+    ("undriven_gate", "net XX drives the gate of XMN2 but nothing drives it"),
 ])
 def test_bad_cell(tmp_path, cell, cause):
     out = tmp_path / "out"

@@ -8,6 +8,7 @@ from .netlist import read_cell, UtfoldError
 from .order import candidates
 from .place import draw_fill, draw_row, draw_tap, label_wells, place
 from .route import route
+from .steps import check_steps
 
 MAX_ROUTE_TRIES = 200
 
@@ -83,6 +84,9 @@ def build(name, cells_dir="cells"):
         if attempt >= MAX_ROUTE_TRIES:
             break
         placement = place(cell, chosen)
+        problems = check_steps(placement)
+        if problems:
+            raise UtfoldError(problems[0])
         try:
             routing = route(placement)
         except UtfoldError as error:

@@ -3,6 +3,7 @@
 import re
 import tomllib
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 from . import template
@@ -49,11 +50,40 @@ class Cell:
         return [port for port in self.ports if port not in SUPPLIES]
 
 
+SCALES = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"),
+          "u": Decimal("1e-6"), "m": Decimal("1e-3"), "": Decimal(1), "k": Decimal("1e3"),
+          "meg": Decimal("1e6"), "g": Decimal("1e9")}
+NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)")
+WORD = re.compile(r"""(?:[^\s'"{}]+|'[^']*'|"[^"]*"|\{[^}]*\})+""")
+
+# parameters that size the drawing, and those that utfold's own diffusion makes moot
+SIZES = {"w", "l", "nf", "m", "mult"}
+IGNORED = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
+
+
+def spice_number(text, where):
+    """A SPICE number with its scale suffix, as a Decimal."""
+    match = NUMBER.fullmatch(text.strip("'\""))
+    if not match or match.group(2).lower() not in SCALES:
+        raise UtfoldError(f"{where}: can't read number '{text}'")
+    return Decimal(match.group(1)) * SCALES[match.group(2).lower()]
+
+
 def _length(text, where):
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u)?", text)
-    if not match:
-        raise UtfoldError(f"{where}: can't read size '{text}'")
-    return template.um(float(match.group(1)))
+    """A length in nm; the kit's scale makes a bare number um, so 0.42 and 420000u agree."""
+    value = spice_number(text, where) * 1000
+    if value <= 0:
+        raise UtfoldError(f"{where}: size '{text}' is not positive")
+    if value != value.to_integral_value():
+        raise UtfoldError(f"{where}: size '{text}' is not a whole number of nm")
+    return int(value)
+
+
+def _count(text, where):
+    value = spice_number(text, where)
+    if value < 1 or value != value.to_integral_value():
+        raise UtfoldError(f"{where}: '{text}' is not a whole number of devices")
+    return int(value)
 
 
 def _logical_lines(text):
@@ -71,6 +101,50 @@ def _logical_lines(text):
     return lines
 
 
+def _words(line, where):
+    """Split a line on blanks, keeping quoted and braced expressions whole."""
+    words = WORD.findall(line)
+    if "".join("".join(words).split()) != "".join(line.split()):
+        raise UtfoldError(f"{where}: unbalanced quote in '{line}'")
+    return words
+
+
+def _devices(words, path):
+    """The parallel devices of one instance line: nf fingers of W/nf, m or mult copies."""
+    name = words[0]
+    nodes = [word for word in words[1:] if "=" not in word]
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+    if len(nodes) != 5:
+        raise UtfoldError(f"{path}: device {name} needs four nodes and a model")
+    model = nodes[4]
+    if model not in BODY:
+        raise UtfoldError(f"{path}: unknown device model {model} in {name}")
+    for key in sorted(params):
+        if key not in SIZES | IGNORED:
+            raise UtfoldError(f"{path}: device {name} has unsupported parameter {key}")
+    for key in ("w", "l"):
+        if key not in params:
+            raise UtfoldError(f"{path}: device {name} has no {key}")
+    where = f"{path}: device {name}"
+    width = _length(params["w"], f"{where} w")
+    length = _length(params["l"], f"{where} l")
+    fingers = _count(params.get("nf", "1"), f"{where} nf")
+    copies = {key: _count(params[key], f"{where} {key}") for key in ("m", "mult") if key in params}
+    if len(set(copies.values())) > 1:
+        raise UtfoldError(f"{where}: m={params['m']} and mult={params['mult']} disagree")
+    count = fingers * next(iter(copies.values()), 1)
+    if width % fingers:
+        raise UtfoldError(f"{where}: w {width / 1000:g} um with nf={fingers} does not split "
+                          f"into fingers of whole nm")
+    names = [name] if count == 1 else [f"{name}_{index}" for index in range(count)]
+    return [Device(each, nodes[0], nodes[1], nodes[2], nodes[3], model, width // fingers, length)
+            for each in names]
+
+
 def read_subckt(path, name):
     path = Path(path)
     if not path.is_file():
@@ -80,8 +154,8 @@ def read_subckt(path, name):
     devices = []
     inside = False
     opened = None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
+    for line in lines:
+        words = _words(line, path)
         head = words[0].lower()
         if head == ".subckt":
             if len(words) < 2:
@@ -105,22 +179,7 @@ def read_subckt(path, name):
             continue
         if head[0] != "x":
             raise UtfoldError(f"{path}: can't read line '{line}' in {name}")
-        nodes = [word for word in words[1:] if "=" not in word]
-        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        if len(nodes) != 5:
-            raise UtfoldError(f"{path}: device {words[0]} needs four nodes and a model")
-        model = nodes[4]
-        if model not in BODY:
-            raise UtfoldError(f"{path}: unknown device model {model} in {words[0]}")
-        for key in ("w", "l"):
-            if key not in params:
-                raise UtfoldError(f"{path}: device {words[0]} has no {key}")
-        unknown = set(params) - {"w", "l"}
-        if unknown:
-            raise UtfoldError(f"{path}: device {words[0]} has unsupported parameter {sorted(unknown)[0]}")
-        device = Device(words[0], nodes[0], nodes[1], nodes[2], nodes[3], model,
-                        _length(params["w"], words[0]), _length(params["l"], words[0]))
-        devices.append(device)
+        devices.extend(_devices(words, path))
     if ports is None:
         raise UtfoldError(f"{path}: no subcircuit {name}")
     if opened:
@@ -174,6 +233,13 @@ def read_cell(name, cells_dir="cells"):
             raise UtfoldError(f"{name}: device {device.name} is narrower than 0.42 um")
         if device.body != BODY[device.model]:
             raise UtfoldError(f"{name}: device {device.name} body must be {BODY[device.model]}")
+
+    # a net seen only on gates, and not a port, would float
+    driven = {device.drain for device in devices} | {device.source for device in devices}
+    for device in devices:
+        if device.gate not in driven and device.gate not in ports:
+            raise UtfoldError(f"{name}: net {device.gate} drives the gate of {device.name} "
+                              f"but nothing drives it")
     sites = entry.get("sites", 0)
     if kind == "fill" and (not isinstance(sites, int) or sites < 1):
         raise UtfoldError(f"{name}: a fill cell needs a whole number of sites in library.toml")

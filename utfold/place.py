@@ -83,6 +83,14 @@ def place(cell, order):
             ends = index == columns - 1 or order.columns[index + 1].band(kind) is None
             x0 = left - t.CONTACT // 2 - t.DIFF_ENCLOSE if starts else left
             x1 = right + t.CONTACT // 2 + t.DIFF_ENCLOSE if ends else right
+
+            # a wider finger carries its diffusion past the shared slot to the step
+            gate = t.gate_x(index)
+            reach = t.GATE_LENGTH // 2 + t.STEP
+            if not starts and order.columns[index - 1].band(kind).finger.width < placed.finger.width:
+                x0 = gate - reach
+            if not ends and order.columns[index + 1].band(kind).finger.width < placed.finger.width:
+                x1 = gate + reach
             placement.diffusion.append((kind, index, x0, y0, x1, y1))
 
         for slot in range(columns + 1):

@@ -70,6 +70,12 @@ P_BOTTOM = um(2.27)
 P_TOP = um(3.77)
 MIN_FINGER = um(0.42)
 
+# where fingers of unequal width share a diffusion, the step stands this far from the wider
+# gate's poly edge: the shared contacts reach 0.315 um from that edge and need 0.04 um of
+# enclosure (licon.5a), and the narrower gate's poly keeps 0.075 um from the step (poly.4)
+STEP_WINDOW = (um(0.355), um(0.385))
+STEP = um(0.37)
+
 # poly contact rows in the channel
 POLY_ROWS = (um(1.605), um(1.95))
 

@@ -19,3 +19,7 @@ pins = { A = "input", Y = "output" }
 [cell.missing_port]
 kind = "logic"
 pins = { A = "input", B = "input", Y = "output" }
+
+[cell.undriven_gate]
+kind = "logic"
+pins = { A = "input", Y = "output" }
