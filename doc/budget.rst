@@ -31,8 +31,8 @@ ones that ``.ci/run`` and the Makefile print.
      - 2
      - 
 
-utfold's own time was taken with ``farm-bench -n 5 --pin 0`` (one core, five
-counted runs after a warm-up, medians quoted) on the same machine. About
+utfold's own time is the median of five counted runs after one warm-up,
+pinned to one core, timed as whole processes, on the same machine. About
 1.6 s of every run is Python start-up and the import of laygo2 and its
 plotting package, measured alone with ``python -c "import utfold.build"``.
 

@@ -2,16 +2,18 @@ Design review
 =============
 
 The plan for utfold was checked against concrete failing cases before the
-cells were designed. The design review of the architecture hunted failures in
-ordinary operation, in limits and mode changes, and in budgets, and every
-serious finding was fixed in the plan. A second review of the plan, worked
-from the plan and the specification without simulation, sent five more cases.
-This guide gives each finding and case with the project's fix and the test,
-run or later part that covers it, so you can see why a rule is there and what
-will catch you if you break it.
+cells were designed, and again when it changed. The design review of the
+architecture hunted failures in ordinary operation, in limits and mode
+changes, and in budgets (R1 to R9 and m1 to m7), and every serious finding
+was fixed in the plan. A second review, worked from a reading of the plan and
+the specification, sent five more cases (S1 to S5). A review of the plan
+change after the first cells sent T1 to T5. This guide gives each finding with
+the project's fix and the test, run or later part that covers it, so you can
+see why a rule is there and what will catch you if you break it.
 
 The work is built in parts, and a row that a later part covers names that
-part.
+part. Until that part is built, the row stands in the pending list under the
+key given here, and CI prints that list after every run.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +22,9 @@ part.
    * - part
      - what it builds
    * - this part
-     - the row template, device drawing, uf_inv_1, uf_tap_1, uf_fill_1,
-       uf_fill_2, uf_fill_4, uf_fill_8 and uf_tie_1, signed off by the drawn
-       checks
+     - the row template, device drawing and diffusion steps, uf_inv_1,
+       uf_tap_1, uf_fill_1, uf_fill_2, uf_fill_4, uf_fill_8 and uf_tie_1,
+       signed off by the drawn checks
    * - the ordering, folding and routing part
      - ordering, folding and routing in general, uf_xor2_1, the buffers and
        larger inverters, and characterisation of the combinational cells
@@ -30,11 +32,13 @@ part.
      - uf_tspc_dffr_1 with the clock costs, sequential characterisation, the
        clock bench and the planted clock-cost fault
    * - the scan-flop and block part
-     - uf_tspc_sdffr_1 and the PRBS block through the flow
+     - uf_tspc_sdffr_1 and the PRBS block through the flow, with the block
+       platform's own tap script
    * - the margin-bench part
      - the hold, sharing, leakage and leaky benches on every TSPC cell
    * - the core-cell part
-     - the TSPC latch, the set, scan-set and enable flops
+     - the TSPC latch, the set, scan-set and enable flops, the scan-enable
+       flop uf_tspc_sedffr_1, and the enable in the block
    * - the comparison part
      - the static scan flop uf_ms_sdffr_1 and the comparison study
    * - the next-release part
@@ -59,12 +63,13 @@ Findings of the design review
        can be built, and reset clears every flop to the all-zero state, in
        which the LFSR stays locked.
      - The seeded bit is stored inverted, with an inverter on its D and one
-       on its Q, until uf_tspc_dffs_1 exists, so reset gives 0...01. The
-       enable joins the block with uf_tspc_edffr_1, which case 5 of the
-       second review shows is not enough on its own.
-     - The scan-flop and block part (the testbench compares the first 1,000
-       outputs after reset and the period of 131,071 with a Python model).
-       The enable waits for the core-cell part.
+       on its Q, so reset gives 0...01. It stays inverted after the set flops
+       exist, because no set flop has an enable (T1). The enable joins the
+       block with uf_tspc_sedffr_1 (S5).
+     - Not built yet. The scan-flop and block part, whose testbench compares
+       the first 1,000 outputs after reset and the period of 131,071 with a
+       Python model. The enable and the seeded bit on uf_tspc_sedffr_1 wait
+       for the core-cell part (``review:S5`` and ``review:T1``).
    * - R2
      - serious
      - hvntm drawn around each N+ diffusion leaves gaps narrower than
@@ -73,18 +78,19 @@ Findings of the design review
        deck fails, in abutment and in the routed block. nwell edges that
        differ between cells leave notches against nwell.2a in the same way.
      - nwell, hvi and hvntm are full-width bands at the template's heights in
-       every cell, fill, tie and tap included. Unlike the plan, the hvntm
-       band starts above the P+ tap of uf_tap_1 and is never cut, because a
-       cut over the whole tap would leave a neck of hvntm one uf_fill_1
-       (0.48 um) wide between two taps, against 0.7 um in hvntm.1. An early
-       template of this part, with the cut over the whole tap, showed it:
-       ``signoff run signoff/utfold.toml --only abutment`` reported two
-       hvntm.1 errors, the first in uf_fill_1 between two uf_tap_1. The tap
-       section of :doc:`template` gives the reasoning.
+       every cell, fill, tie and tap included. The hvntm band runs from
+       0.39 um, above the P+ tap of uf_tap_1 on the VGND edge, and is never
+       cut. An early template of this part cut the band over the whole tap,
+       and ``signoff run signoff/utfold.toml --only abutment`` reported two
+       hvntm.1 errors, the first in a uf_fill_1 between two uf_tap_1, where
+       the cut left a 0.48 um neck against 0.7 um. Every built cell now draws
+       the uncut band, and the tap section of :doc:`template` gives the
+       reasoning.
      - In this part, signoff's abutment check on every pair of the seven
        cells in every flip, signoff's drc check, and ``tests/test_edges.py``,
-       which holds each cell's 0.6 um side strips to the template's. The routed
-       block waits for the scan-flop and block part.
+       which holds each cell's 0.6 um side strips to the template's. The
+       routed block is not built yet and comes with the scan-flop and block
+       part.
    * - R3
      - serious
      - ngspice's default gmin across a junction is larger than the off
@@ -94,8 +100,8 @@ Findings of the design review
      - gmin 1e-15 in margin benches and leakage runs. A margin bench fails if
        a figure moves more than 10% between gmin 1e-14 and 1e-15, and the
        hand calculation takes the lone device's off current from its own run.
-     - The ordering, folding and routing part (leakage runs of the
-       characteriser) and the margin-bench part.
+     - Not built yet. The ordering, folding and routing part (leakage runs of
+       the characteriser) and the margin-bench part.
    * - R4
      - serious
      - In uf_tspc_dffr_1 the series stacks pin the clocked columns, the wire
@@ -108,7 +114,7 @@ Findings of the design review
        track. Clean and patched figures are measured on every flop before the
        regression rows are set, and a flop with no rise beyond the corner
        spread is a listed miss.
-     - The TSPC flop part.
+     - Not built yet. The TSPC flop part.
    * - R5
      - serious
      - Five-by-five constraint tables with a 16-step bisection take about
@@ -118,17 +124,18 @@ Findings of the design review
        point started from the neighbouring result, work queued by table, and
        every budget measured on a 2-core run before the sequential cells are
        characterised.
-     - The TSPC flop part. Case 1 of the second review adds long transients,
-       and its rule keeps them to the chosen points.
+     - Not built yet. The TSPC flop part, which must also keep inside the
+       budget the 5 us tail that S1 adds to every sample (see the note after
+       the T table).
    * - R6
      - serious
      - The leakiest nfet_g5v0d10v5 is in the kit's sf section, where it leaks
        about 25 times more than at ss. A hold bench run only at tt and ss
        reports a lowest clock frequency far too low.
-     - The margin benches run again at sf, 3.6 V, 100 C in a command bench
-       that sets its own corner, and the locked rows hold the figures there.
-     - The margin-bench part. Case 2 of the second review adds fs for the
-       pfet's leakage.
+     - The margin benches run again at 3.6 V and 100 C in a command bench
+       that sets its own corners, and the locked rows hold the figures there.
+       S2 adds fs to sf, and the bench reports the worse of the two.
+     - Not built yet. The margin-bench part.
    * - R7
      - serious
      - When reset is released just after the edge, a passing case leaves Q at
@@ -137,18 +144,20 @@ Findings of the design review
        check fails the removal item.
      - Removal fails where Q leaves 10% of its reset level in the edge or the
        half period after it. Push-out stays for setup, hold and recovery.
-     - The TSPC flop part.
+     - Not built yet. The TSPC flop part.
    * - R8
      - serious
      - Taps 14 um apart in every row leave less room for a cell than the
        static and TSPC scan flops need, so the block can't place every row
        cell.
-     - Taps in a checkerboard, 28 um apart in a row, and the widest row cell
-       capped at 27 um, with a build that fails beyond it.
+     - Taps stand in columns 27.84 um apart that line up in every row, placed
+       by the block platform's own script (T3). The widest row cell is capped
+       at 27 um, with a build that fails beyond it, so the widest cell
+       (26.40 um) fits the 26.88 um clear between two taps.
      - In this part, ``tests/test_width.py`` builds a test cell one column
        under the limit and expects a cell one column over it to fail with an
-       error that names the cell. The block's taps wait for the scan-flop and block
-       part, and case 4 of the second review changes their arrangement.
+       error that names the cell. The tap script is not built yet and comes
+       with the scan-flop and block part (``review:T3``).
    * - R9
      - serious
      - signoff lays at most 500 abutment junctions in CI, and N row cells give
@@ -167,7 +176,8 @@ Findings of the design review
        the 11 tracks can carry wires.
      - The template and the density term count 9 tracks.
      - In this part, the template table and ``tests/test_template.py``. The
-       density term waits for the ordering, folding and routing part.
+       density term is not built yet and comes with the ordering, folding and
+       routing part.
    * - m2
      - minor
      - In the pass-transistor XOR the inputs drive Y through pass devices, so
@@ -175,15 +185,15 @@ Findings of the design review
        timing is optimistic.
      - A and B are characterised with a flop's D pin on Y, and the Liberty
        file says so.
-     - The ordering, folding and routing part, with the D-pin load of the
-       flop from the TSPC flop part.
+     - Not built yet. The ordering, folding and routing part, with the D-pin
+       load of the flop from the TSPC flop part.
    * - m3
      - minor
      - Constraints quantised to a 1 ps step can move by a step between runs,
        beyond the 0.5 ps that the rebuilt check allows.
      - Interpolated failure points, and a test that two runs give the same
        Liberty file.
-     - The TSPC flop part.
+     - Not built yet. The TSPC flop part.
    * - m4
      - minor
      - With the nwell edge at its lowest, the N band holds only a narrow
@@ -197,108 +207,92 @@ Findings of the design review
        dynamic nodes at arbitrary levels.
      - Every run and bench clocks in a known level first, and clock-low
        leakage states come from a settled transient.
-     - The TSPC flop part and the margin-bench part.
+     - Not built yet. The TSPC flop part and the margin-bench part.
    * - m6
      - minor
      - The clock energy per cycle includes the clock pin's C times VDD
        squared, which Liberty internal power and the kit's figures leave out.
-     - ``doc/clock.rst`` gives the internal energy and the pin's share apart, and
-       comparisons use like with like.
-     - The TSPC flop part.
+     - The clock results give the internal energy and the pin's share apart,
+       and comparisons use like with like.
+     - Not built yet. The TSPC flop part, which writes the clock results.
    * - m7
      - minor
      - A clock gate that stops a TSPC flop's clock for longer than its hold
        time loses the stored bit.
      - TSPC clocks are never stopped for longer than the stated hold time,
        and the clock gate drives static flops only.
-     - The margin-bench part, which states the stop time (case 3 of the
-       second review sets how it is found), and the next-release part.
-
-In this part, R2, R8, R9, m1 and m4 are covered by checks and unit tests that
-run in CI. R2 and R8 also have a block-level side, and that waits for the
-scan-flop and block part. R1, R3 to R7, m2, m3 and m5 to m7 wait entirely for
-the later parts named in the table.
+     - Not built yet. The margin-bench part, which states the stop time (S3
+       sets how it is found), and the next-release part.
 
 Second review of the plan
 -------------------------
 
-Every case of the second review concerns a part that is not built yet. Each
-rule below goes into that part's description, and each case stands in the
-pending list under its key until the part is built and covers it.
+Every case of the second review concerns a part that is not built yet, and
+each stands in the pending list under its key until that part covers it. S1
+to S3 were run here on a test flop, S4 is worked by arithmetic and S5 by
+logic, in the subsections below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 25 40 12 18
+   :widths: 5 30 40 25
 
-   * - case
+   * - id
      - failing case
-     - rule for the later part
-     - status
-     - pending key
-   * - 1
+     - fix
+     - covered by
+   * - S1
      - When D falls just before the edge, the first-stage node is left part
        way up. Q rises on time, so a 10% push-out test accepts the point,
        but the precharged node then drains and Q falls back in the same
        phase. The Liberty hold time comes out too short.
-     - The TSPC flop part judges setup, hold and recovery samples by push-out
-       and also by Q at the end of the longest clock phase that the library
-       allows (half the period at the fmin limit, or the stop time in
-       doc/margins.rst if that is longer), and records the stricter point.
-       Bracket with short transients, then confirm the chosen point with one
-       long transient and step towards the safe side until Q holds, so that
-       only a few long runs are added to each table point.
-     - not built yet (shown below)
-     - ``review2:case1``
-   * - 2
-     - The hold and leaky benches may keep D steady after the capturing edge,
-       so a first-stage node that floats once D moves is never exercised.
-     - The hold and leaky benches move D both ways just after the hold time
-       in every phase, for both stored levels, and also hold it steady. Each
-       figure is the worst of these, judged by Q at the end of the phase.
-       The leaky bench also runs at fs, 3.6 V, 100 C, where the pfet leaks
-       most, and prints those figures under their own names, which the
-       project holds to the leaky limits with its own goals.
-     - not built yet (on the test flop, not the worst state at the plan's
-       corners, but the worst at fs)
-     - ``review2:case2``
-   * - 3
+     - A setup, hold or recovery sample also fails if Q does not keep its
+       captured level to the end of the longest allowed clock phase (5 us at
+       100 kHz), and the stricter of the two points is recorded.
+     - Not built yet. The TSPC flop part, ``review:S1``. The runs below show
+       the case.
+   * - S2
+     - A hold bench that keeps D still after the capturing edge never floats
+       the first-stage node, so the lowest frequency looks good while a flop
+       whose D moves after the edge loses its bit.
+     - The hold and leaky benches switch D both ways just after the hold time
+       in every phase, for both stored levels, and also hold it steady. The
+       leaky bench runs at sf and at fs, both at 3.6 V and 100 C, and reports
+       the worse of the two, as the locked leaky rows ask.
+     - Not built yet. The margin-bench part, ``review:S2``. On the test flop
+       below, the case was the worst state at fs only.
+   * - S3
      - A node that drives a precharged stage has no inverter-like threshold.
        Timing its leak to mid-supply overstates the hold time and the clock
-       stop that doc/margins.rst allows.
-     - The leakage bench takes every hold time from a stopped-clock transient,
-       as the time until Q leaves its stored level by 10% of VDD, for both
-       clock levels, both stored levels and D held or moved. The node leak
-       calculation stays only as the hand check, and for a node that drives
-       a precharged or clocked stage its threshold is the input level at
-       which the driven node droops 10% of VDD within the published time,
-       never mid-supply. Every stop time in doc/margins.rst is one of these
-       measured times.
-     - not built yet (shown below)
-     - ``review2:case3``
-   * - 4
-     - The four-bit scan flop can't fit between taps in one row, nor across
-       two rows of checkerboard taps.
-     - uf_tspc_sdffr_4 is a double-height cell, at most 26.40 um wide. The
-       scan-flop and block part places taps in aligned columns 28 um apart
-       in every row from the start, with its own tap script, and checks them
-       with ``signoff run --early``.
-     - not built yet (arithmetic below)
-     - ``review2:case4``
-   * - 5
-     - No planned flop has both scan and enable, and the library can't build
+       stop time.
+     - The allowed droop is the level at which the next stage's output starts
+       to lose its value. Every hold time and published stop time comes from
+       a stopped-clock transient that checks Q, as the time until Q leaves its
+       stored level by 10% of VDD, for both clock levels, both stored levels
+       and D held or moved. T4 narrows the hand check to nodes that drive a
+       static stage.
+     - Not built yet. The margin-bench part, ``review:S3``.
+   * - S4
+     - Four scan bits fit neither one row of 26.40 um nor the 12.96 um clear
+       across two rows of checkerboard taps.
+     - uf_tspc_sdffr_4 is a double-height cell, at most 26.40 um wide, and
+       taps stand in columns 27.84 um apart that line up in every row,
+       placed by the block platform's own script (T3).
+     - Not built yet. The taps come with the scan-flop and block part, which
+       can judge them with ``signoff run --early`` on the placed block, and
+       the cell with the next-release part. ``review:S4``.
+   * - S5
+     - No planned flop had both scan and enable, and the library can't build
        the selection, so adding the enable breaks the scan chain or leaves
        bits that don't hold.
-     - The core-cell part adds a TSPC flop with scan, enable and reset, in
-       which scan overrides enable. The block uses it for the first bit and
-       the x^14 bit. The other bits use it too, or keep uf_tspc_edffr_1 with
-       EN or SE on its enable, which needs a two-input NAND or NOR cell.
-     - not built yet (logic below)
-     - ``review2:case5``
+     - uf_tspc_sedffr_1, a TSPC flop with scan, enable and reset in which
+       scan overrides enable (D = SE ? SI : EN ? D : Q), joins the core cells
+       and carries the enable on every bit of the block.
+     - Not built yet. The core-cell part, ``review:S5``.
 
-Runs for cases 1 to 3
-~~~~~~~~~~~~~~~~~~~~~
+Runs for S1 to S3
+~~~~~~~~~~~~~~~~~
 
-None of the library's flops exists yet, so cases 1 to 3 were run on a
+None of the library's flops exists yet, so S1 to S3 were run on a
 schematic-level rising-edge TSPC D flop written only for these runs. It has
 the nine devices of the pipelined-adder thesis, section 4.1.1 (first stage X,
 precharged second stage Y, third stage) and an output inverter, with
@@ -309,7 +303,7 @@ models, one thread and a known level clocked in first, and takes about 15 s
 here. Run each from the repository root with
 ``ngspice -b tests/cases/review2/NAME.spice``.
 
-**Case 1** (``case1_hold_tt.spice`` and ``case1_hold_ss.spice``). The flop
+**S1** (``case1_hold_tt.spice`` and ``case1_hold_ss.spice``). The flop
 captures a 1, D falls at steps around the clock edge, and the clock stays high
 for 5 us. A data edge is accepted by push-out if Q rises within 10% of its
 clock-to-Q delay, and kept if Q is still high at the end of the phase.
@@ -339,10 +333,11 @@ flop tolerates, to within the sweep step of 2 to 10 ps. Note that at tt a
 data fall 10 ps before the clock lost Q 3.97 us after the edge, so the check
 must run to the end of the longest phase, not a few nanoseconds. In the ss
 deck the 5 us tail made a sample cost about 0.3 to 0.5 s, against about
-0.07 s in a variant that stops 1 ns after the edge, which is why the rule
-runs long transients only to confirm the chosen point.
+0.07 s in a variant that stops 1 ns after the edge. Every sample carries the
+tail, so its cost is held down by a coarse time step in the tail (see the
+note after the T table).
 
-**Case 2** (``case2_stopped_clock_sf.spice`` and
+**S2** (``case2_stopped_clock_sf.spice`` and
 ``case2_stopped_clock_fs.spice``, both at 3.6 V and 100 C). After a capture
 the clock stops high or low. D is held, or moved 0.5 ns after the edge. The
 table gives when Q lost its level, counted from the start of the run (the
@@ -381,17 +376,20 @@ at gmin 1e-15.
 Every loss time moved by less than 0.2% between gmin 1e-15 and 1e-14. At sf
 the nfet leaks over 3,000 times more than the pfet, so a first-stage node
 left floating low is held there by its own off nfet (it was at -3 mV when Q
-was lost and at 0.1 mV after 100 us). The state of the case is not the worst there. The flop first lost
-its bit with the clock stopped low (8.0 us) and, with the clock stopped high,
-with D held (11.7 us). At fs the pfet leaks more than the nfet, the floating
+was lost and at 0.1 mV after 100 us). The state of the case is not the worst
+there. The flop first lost its bit with the clock stopped low (8.0 us) and,
+with the clock stopped high, with D held (11.7 us), which is why the benches
+also hold D steady. At fs the pfet leaks more than the nfet, the floating
 node rises, and the state of the case is the only one that failed within
-100 us. On this flop the fmin rows at the plan's corners would still have
-been set by a state that the planned bench drives. The order of the states
-depends on the corner and on the devices around the node, though, and the
-reset, set, scan and enable versions add devices to the first stage, so the
-rule is kept.
+100 us.
 
-**Case 3** (``case3_precharged_threshold_sf.spice``, sf, 3.6 V, 100 C). The
+On this flop the worse of the two corners is sf, where the shortest time
+comes from a state that a bench with D held also drives, so the case would
+not have moved its leaky figures. The order of the states depends on the
+corner and on the devices around the node, though, and the reset, set, scan
+and enable versions add devices to the first stage, so the rule is kept.
+
+**S3** (``case3_precharged_threshold_sf.spice``, sf, 3.6 V, 100 C). The
 second stage, third stage and output inverter are precharged, the clock
 stops high, and X is held at a fixed level. Times are from the clock edge.
 
@@ -425,20 +423,23 @@ stops high, and X is held at a fixed level. Times are from the clock edge.
      - 0.25 ns
 
 For a 5 us phase the bit is lost once X sits above about 0.07 V, 25 times
-below mid-supply. In the case 2 run at fs the floating X had risen only to
+below mid-supply. In the S2 run at fs the floating X had risen only to
 0.25 V when Q was lost at 41.2 us, and reached 0.70 V at 100 us, never 0.9
 or 1.8 V. A bench that timed X to mid-supply would report more than 100 us
 for a node whose bit was lost at 41 us. At sf the floating X of this flop
 doesn't rise, so the error stays hidden there, but the threshold error itself
-is shown at sf.
+is shown at sf. A node like X has almost no allowed droop at the leaky
+corners, which is why T4 judges it by the stopped-clock transient alone.
 
-Case 4 arithmetic
-~~~~~~~~~~~~~~~~~
+S4 arithmetic
+~~~~~~~~~~~~~
 
 A row cell is 0.96 um per gate column plus 0.48 um wide, so the widest cell
 under the 27 um limit has 27 columns and is 26.40 um wide. Taps 0.96 um wide
-and 28 um apart leave 27.04 um, so that cell fits between taps of one row.
-Areas divide by the row height of 4.07 um.
+in columns 58 sites (27.84 um) apart leave 26.88 um, so that cell fits
+between taps of one row. Areas divide by the row height of 4.07 um. The
+figures that depend on the tap spacing were first worked for taps 28 um
+apart and were worked again by hand for 27.84 um.
 
 .. list-table::
    :header-rows: 1
@@ -453,19 +454,19 @@ Areas divide by the row height of 4.07 um.
      - 42.24 um and 76.81 um, both over 26.40 um
    * - four bits in one row of 26.40 um
      - 6.60 um (26.9 um2) a bit
-   * - two rows, checkerboard taps offset by 14 um
-     - 13.04 um clear across both rows, 13 columns (12.96 um), 105.5 um2,
+   * - two rows, checkerboard taps 27.84 um apart, offset by 13.92 um
+     - 12.96 um clear across both rows, 13 columns (12.96 um), 105.5 um2,
        under the goal
-   * - two rows, taps in aligned columns 28 um apart
+   * - two rows, taps in aligned columns 27.84 um apart
      - 26.40 um in each row, 214.9 um2, over the goal by 25% and 69% of the
        limit, 13.20 um of row a bit
    * - uf_tspc_sdffr_4 at its goal, double height
-     - 21.12 um, 22 columns (21.60 um)
+     - 21.12 um, so at most 21 columns (20.64 um, 168.0 um2)
    * - farthest point from a tap, aligned columns
-     - 14 um from a tap's centre, 13.52 um from its edge, under signoff's
+     - 13.92 um from a tap's centre, 13.44 um from its edge, under signoff's
        15 um for sky130
    * - taps per row length
-     - one per 28 um, the same as the checkerboard
+     - one per 27.84 um, the same as a checkerboard of that spacing
 
 The cell therefore has to be double height with taps in aligned columns, and
 at most 214.9 um2 rather than its locked limit. A double-height cell spans a
@@ -473,13 +474,15 @@ row and its flipped neighbour. The template already abuts a flipped row, with
 nwells that merge across VPWR and bands that keep their spacing across VGND
 (see :doc:`template`), so the cell is drawn as a row and its mirror with the
 shared rail inside. The flow's ``tapcell`` places only a checkerboard (its
-help on this machine lists no other arrangement), so the block platform needs
-its own tap script. Whether the placer and signoff's drc, abutment and lef
-checks accept a cell two rows high was not tried. The next-release part must
-find out first and list a ``tool:`` row where signoff can't judge it.
+help on this machine lists no other arrangement), and on the test floorplan
+of T3 it also put taps 13.44 um apart in the first and last rows, so the
+block platform needs its own tap script. Whether the placer and signoff's
+drc, abutment and lef checks accept a cell two rows high was not tried. The
+next-release part must find out first and list a ``tool:`` row where signoff
+can't judge it.
 
-Case 5 logic
-~~~~~~~~~~~~
+S5 logic
+~~~~~~~~
 
 The block is a Galois LFSR with P(x) = 1 + x^14 + x^17 whose scan chain
 follows the shift order. Each bit must choose among the sources below.
@@ -505,12 +508,109 @@ follows the shift order. Each bit must choose among the sources below.
      - previous bit
      - own Q
 
-The first and the x^14 bits need three sources, and every planned flop has
-only one 2:1 choice. The other 15 bits need one choice, but scan must override
-the enable, so uf_tspc_edffr_1 serves them only if its enable is EN or SE.
-Inverters, buffers, XORs and ties compute only XORs of their inputs and
-constants, and OR is not one of those, so the planned library can't make it.
-Because the block must use every row cell, keeping uf_tspc_edffr_1 on the 15
-bits with a new NAND or NOR cell is the choice that keeps it in the block. If
-the seeded bit is still stored inverted, its scan input needs an inverter as
-well, so that the chain carries true data.
+The first and the x^14 bits need three sources, and every flop of the earlier
+plan had only one 2:1 choice. The other 15 bits need one choice, but scan
+must override the enable, so uf_tspc_edffr_1 would serve them only if its
+enable were EN or SE. Inverters, buffers, XORs and ties compute only XORs of
+their inputs and constants, and OR is not one of those, so that library
+can't make it. uf_tspc_sedffr_1 makes all three choices inside the cell, so
+the block uses it on every bit, and uf_tspc_edffr_1 goes with the set flops
+in the output register outside the loop. Because the seeded bit stays
+inverted (T1), its scan input needs an inverter as well, so that the chain
+carries true data.
+
+Review of the plan change after the first cells
+-----------------------------------------------
+
+This review took the requirements and the changed plan: the template as
+built, the taps, the scan-enable flop and the new margin definitions. Its
+figures come from its own short ngspice decks on a 19-transistor test flop
+and from OpenROAD on a test floorplan of the utfold_hv site, and were not
+repeated here. The review rated T2 minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - The plan put the seeded bit on a set flop once those exist, but no set
+       flop has an enable. After reset (0...01), one cycle with EN and SE low
+       holds the 16 enable flops at 0 and loads the seeded bit from
+       b16 = 0, so the register is all zero and locks.
+     - The seeded bit stays inverted on uf_tspc_sedffr_1, with an inverter on
+       its D and on its Q. The set flops go in an output register outside the
+       loop.
+     - Not built yet. The block, built in the scan-flop and block part and
+       given its enable in the core-cell part, ``review:T1``.
+   * - T2
+     - An nfet of 0.76 to 0.835 um can't fold, because one finger is over the
+       0.755 um N band and two are under 0.42 um.
+     - No change to the band, which matches the 0.75 um N diffusion of the
+       kit's own cells. The build refuses such a width with a message, sizes
+       are chosen around the gap, and the template table states it.
+     - In this part. ``tests/test_netlist.py::test_fold_gap_fails`` folds a
+       0.80 um nfet and expects the error "can't fold into fingers of 0.42 to
+       0.755 um", and the N band row of the template table in
+       :doc:`template` states the gap.
+   * - T3
+     - OpenROAD's ``tapcell -distance 14`` puts taps 13.44 um apart in the
+       first and last rows (on a 10-row test floorplan, taps at 13.44, 26.88
+       and 40.32 um), which leaves 12.48 um clear, too little for any flop.
+     - The block platform places taps with its own script, in columns
+       27.84 um apart in every row, the first and last included, lined up
+       from row to row.
+     - Not built yet. The scan-flop and block part, ``review:T3``.
+   * - T4
+     - A node that drives a precharged stage has an allowed droop of about
+       zero at the leaky corners. At fs, 3.6 V, 100 C the precharged node of
+       the test flop crosses mid-supply at 13 mV on its input, so the hand
+       calculation gives 0.56 us per fF against 36.6 us from the
+       stopped-clock transient.
+     - Such a node is judged by the stopped-clock transient alone. The hand
+       calculation is made on a node that drives a static stage, against that
+       stage's switching threshold.
+     - Not built yet. The margin-bench part, ``review:T4``.
+   * - T5
+     - A diffusion step 0.25 um from the wider gate leaves contacts of the
+       shared slot, which reach 0.315 um from that gate, 0.065 um outside
+       the narrower finger's diffusion, while licon.5a asks 0.04 um of
+       enclosure.
+     - The step stands 0.355 to 0.385 um from the wider gate's poly edge, and
+       utfold draws it at 0.37 um.
+     - In this part. ``utfold/template.py`` holds ``STEP`` and
+       ``STEP_WINDOW``, ``utfold/place.py`` carries the wider finger's
+       diffusion past the shared slot to the step, and ``check_steps`` in
+       ``utfold/steps.py`` measures every step from the drawn diffusion, so
+       the build refuses a cell whose step is outside the window.
+       ``tests/test_steps.py`` places the two-stage test cell
+       ``tests/cases/steps/buf_steps.spice`` in both column orders, holds
+       its steps on both bands at 0.37 um, and moves a step to 0.355 and
+       0.385 um (pass) and to 0.350 and 0.390 um (fail). The drc runs on
+       that cell are in the diffusion-step section of :doc:`template`.
+
+The drc runs behind T5 show where the window comes from. The old step midway
+between the gates failed poly.7 and a step at 0.390 um failed poly.4, while a
+step at 0.350 um passed both decks. utfold keeps the shared slot's contacts
+inside the narrower finger, so no contact is left outside the diffusion by a
+short step. The lower end of the window is therefore the plan's margin, and
+no rule fires there on the cells that utfold draws. Note also that no library
+cell has a diffusion step yet, so signoff's drc check in CI does not meet one.
+The steps are held in CI only by ``tests/test_steps.py``.
+
+The review also found that a 5 us tail after each constraint sample costs
+0.12 s at a 10 ns time step and 9.3 s at 100 ps. Characterisation therefore
+uses a time step of at most 20 ps around each edge and at most 10 ns in the
+tail. This too waits for the TSPC flop part.
+
+Coverage in CI
+--------------
+
+In this part, R2, R8, R9, m1, m4, T2 and T5 are covered by checks and unit
+tests that run in CI. R2 and R8 also have a block-level side, which waits for
+the scan-flop and block part. R1, R3 to R7, m2, m3, m5 to m7, S1 to S5, T1,
+T3 and T4 wait entirely for the later parts named in the tables, and those of
+the later reviews stand in the pending list under their keys.

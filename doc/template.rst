@@ -50,7 +50,8 @@ Template table
      - met1 0.48 um and li1 0.17 um wide, centred on the cell edge
      - mcon every 0.48 um, from 0.24 um
    * - gate
-     - poly length 0.5 um, centres at 0.72 um + 0.96 um x column
+     - poly length 0.5 um, finger width at least 0.42 um, centres at
+       0.72 um + 0.96 um x column
      - 
    * - diffusion contacts
      - inner ones on the li1 tracks between gates, end ones 0.29 um from the
@@ -58,18 +59,23 @@ Template table
      - diffusion then stops 0.165 um from the edge
    * - N band
      - 0.575 to 1.33 um, largest nfet finger 0.755 um
-     - fingers are drawn against the channel edge
+     - fingers are drawn against the channel edge. An nfet from 0.76 to
+       0.835 um has no legal fold (one finger is too wide, two are under
+       0.42 um), so the build refuses it with a message
    * - P band
      - 2.27 to 3.77 um, largest pfet finger 1.50 um
      - fingers are drawn against the channel edge
+   * - diffusion step
+     - 0.37 um from the wider gate's poly edge, legal from 0.355 to 0.385 um
+     - see `Diffusion steps`_
    * - poly contact rows
      - 1.605 and 1.95 um
      - 0.19 um from N diffusion, 0.235 um from P diffusion, far enough apart
        for two li1 wires
    * - nwell
      - full width, 1.80 to 4.37 um
-     - nwells of flipped rows facing across VGND are 3.6 um apart (2.0 um
-       needed), and merge across VPWR
+     - nwells of flipped rows facing across VGND are 3.6 um apart (nwell.8
+       asks 2.0 um), and merge across VPWR
    * - hvi
      - full width, -0.35 to 4.37 um
      - covers the cell outline and the nwell
@@ -94,15 +100,24 @@ Template table
      - uf_tap_1, 0.96 um wide
      - P+ tap 0.55 x 0.41 um centred on the VGND edge, N+ tap 0.30 x 0.41 um
        at 3.125 to 3.535 um
+   * - tap columns
+     - 58 sites (27.84 um) apart, lined up in every row
+     - see `The tap cell`_
 
 The tap cell
 ------------
 
 The cells are tapless. Their bodies are the ports VNB and VPB, and uf_tap_1
-ties the substrate to VGND and the nwell to VPWR. The block places it with
-``tapcell -distance 14`` in a checkerboard, so taps stand 28 um apart in a row
-and no point is farther than 14 um from a tap. A 27 um cell fits between two
-taps of one row.
+ties the substrate to VGND and the nwell to VPWR. In the block, taps stand in
+columns 58 sites (27.84 um) apart that line up from row to row in every row,
+the first and last rows included. No diffusion is then more than 13.44 um
+from a tap in its own row, and 26.88 um stays clear between two taps, so the
+widest row cell (26.40 um) fits. The block platform places the taps with its
+own script, which is not built yet and comes with the PRBS block.
+
+OpenROAD's ``tapcell -distance 14`` is not used. It places a checkerboard,
+and on a 10-row test floorplan it put taps 13.44 um apart in the first and
+last rows, which leaves 12.48 um clear there, too little for any flop.
 
 The P+ tap straddles the VGND edge, under the li1 rail, which covers its
 contact. The hvntm band of every cell starts 0.39 um above the VGND edge, so
@@ -110,14 +125,61 @@ the tap keeps 0.185 um from it, and it keeps 0.37 um from the N band of the
 flipped row below. Because the tap sits outside the band, the band is never
 cut, and the tap cell carries it like any other cell.
 
-Note that this differs from the plan, which extends hvntm past the VGND edge
-and cuts it over the tap. A cut across the whole 0.96 um tap leaves a
-0.48 um wide neck of hvntm in a uf_fill_1 placed between two taps, which
-signoff's abutment check builds and which fails hvntm.1 (width 0.7 um). A cut
-narrower than the tap leaves slivers of hvntm in the tap itself, and a tap
-wide enough for 0.7 um on each side of the cut (2.4 um) no longer lets a
-27 um cell fit between taps 28 um apart. The abutment run that showed the
-neck is described in doc/design_review.rst, finding R2.
+The band is kept whole because a cut over the tap fails in abutment. A cut
+across the whole 0.96 um tap leaves a 0.48 um wide neck of hvntm in a
+uf_fill_1 placed between two taps, which signoff's abutment check builds and
+which fails hvntm.1 (width 0.7 um). A cut narrower than the tap leaves
+slivers of hvntm in the tap itself, and a tap wide enough for 0.7 um on each
+side of the cut (2.4 um) leaves only 25.44 um between taps, too little for a
+26.40 um cell. The abutment run that showed the neck is given in
+:doc:`design_review`, finding R2.
+
+Diffusion steps
+---------------
+
+Where neighbouring fingers of unequal width share a diffusion, the wider
+finger's diffusion is carried past the shared contact slot and steps down to
+the narrower finger 0.37 um from the wider gate's poly edge. A step is legal
+from 0.355 to 0.385 um, for these reasons:
+
+* poly.7 asks 0.25 um of diffusion beyond the wider gate.
+* The contacts of the shared slot reach 0.315 um from the wider gate and
+  need 0.04 um of diffusion enclosure (licon.5a).
+* poly.4 keeps the step 0.075 um from the narrower gate's poly, whose edge
+  stands 0.46 um from the wider gate's.
+
+utfold measures every step from the drawn diffusion, and the build refuses a
+cell whose step falls outside the window. ``tests/test_steps.py`` holds the
+steps of the two-stage test cell ``tests/cases/steps/buf_steps.spice`` at
+0.37 um on both bands and in both column orders, and moves a step to each
+end of the window and just past it.
+
+The window was tried on 2026-12-19 with ``signoff run --only drc`` on
+buf_steps placed beside uf_tap_1, with the step moved to each distance
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - step from the wider gate's poly edge
+     - drc check
+   * - 0.23 um (the earlier step, midway between the gates)
+     - fails Magic's poly.7 on both bands (3 markers on P, 2 on N)
+   * - 0.350 um
+     - passes
+   * - 0.355 um
+     - passes
+   * - 0.385 um
+     - passes
+   * - 0.390 um
+     - fails Magic's poly.4 (4 markers)
+
+Note that 0.350 um passed as well. utfold keeps the shared slot's contacts
+inside the narrower finger, so a short step leaves no contact outside the
+diffusion and licon.5a does not fire on the cells that utfold draws. The
+lower end of the window is the plan's margin, not a rule that these runs
+reach.
 
 Side strips
 -----------

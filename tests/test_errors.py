@@ -33,6 +33,8 @@ def assert_failed(result, out, cause):
     ("missing_port", "port B"),
     ("uf_absent_1", "uf_absent_1"),
     ("undriven_gate", "net XX drives the gate of XMN2 but nothing drives it"),
+    ("pband_vgnd", "net VGND can't be routed from the P band"),
+    ("w41", "w41: 41 transistors, more than 40"),
 ])
 def test_bad_cell(tmp_path, cell, cause):
     out = tmp_path / "out"

@@ -57,7 +57,7 @@ def test_poly_contact_rows():
 
 def test_widest_cell():
     assert t.cell_width(27) <= t.MAX_CELL_WIDTH < t.cell_width(28)
-    assert t.MAX_CELL_WIDTH + t.TAP_WIDTH <= t.um(28)
+    assert t.cell_width(27) <= t.TAP_PITCH - t.TAP_WIDTH
 
 
 def test_laygo2_grids():

@@ -51,19 +51,31 @@ def _draw_logic(cell, placement, routing):
                                        (("shift", shift), ("cuts", tuple(contact.cuts)),
                                         ("net", contact.net))))
 
-    # li1 wiring
-    layout.shapes.extend(routing.li1)
+    # li1, mcon and met1 wiring
+    layout.shapes.extend(routing.shapes)
 
     # pins on li1, labelled where a met1 track lands
     for pin in cell.signal_pins:
-        tracks = routing.pins[pin]
-        index, shape = tracks[len(tracks) // 2]
+        tracks = sorted(routing.pins[pin], key=lambda item: (item[1][1], item[0]))
+        index, node = tracks[len(tracks) // 2]
+        x = placement_x(placement, node)
         y = t.met1_track(index)
-        x = (shape.x0 + shape.x1) // 2
-        layout.pins[pin] = ("li1", (shape.x0, shape.y0, shape.x1, shape.y1))
+        half = t.MCON // 2
+        layout.pins[pin] = ("li1", (x - half, y - half, x + half, y + half))
         layout.labels.append(("li1", x, y, pin))
     label_wells(layout)
     return layout
+
+
+def placement_x(placement, node):
+    """x of a routing node's li1 track; the end tracks sit over the end contacts."""
+    columns = len(placement.order.columns)
+    k = node[1]
+    if k == 0:
+        return t.slot_x(0, columns)
+    if k == 2 * columns:
+        return t.slot_x(columns, columns)
+    return int(t.LI1_GRID[k, 0][0])
 
 
 def build(name, cells_dir="cells"):

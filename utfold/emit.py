@@ -154,7 +154,7 @@ def write_lef(layout, cell, path, command):
                 if shape.layer == layer:
                     lines.append("        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(
                         *(_um(v) for v in shape.box())))
-            pinned.extend(net_shapes)
+                    pinned.append(shape)
         lines += ["    END", f"  END {port}"]
 
     # everything on a routing layer that no pin covers

@@ -1,13 +1,27 @@
 # Column ordering
 
-import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import networkx
 
+from . import template as t
 from .netlist import SUPPLIES, UtfoldError
 
-MAX_CANDIDATES = 20000
+MAX_STEPS = 60000
+MAX_CANDIDATES = 400
+
+# cost of one unit of each term; the clock terms are priced by the flop part
+WEIGHTS = {
+    "width": 100.0,
+    "density": 20.0,
+    "wire": 1.0,
+    "dynamic": 5.0,
+    "clock_cap": 0.0,
+    "clock_energy": 0.0,
+}
+
+# a column crossing more nets than the usable met1 tracks can't be routed
+OVERFLOW = 1000.0
 
 
 @dataclass(frozen=True)
@@ -30,8 +44,17 @@ class Column:
 @dataclass
 class Order:
     columns: list
-    cost: tuple
+    cost: float
     floor: int = 0
+    terms: dict = field(default_factory=dict)
+
+    @property
+    def key(self):
+        return repr(shape(self.columns))
+
+    @property
+    def breaks(self):
+        return sum(1 for column in self.columns if column.gate is None)
 
     def slot_net(self, kind, slot):
         """Net of the diffusion at slot (between columns slot - 1 and slot), or None."""
@@ -55,8 +78,7 @@ def diffusion_graph(fingers, kind):
 
 
 def least_runs(graph):
-    """Fewest diffusion runs that cover the graph, one Euler trail each, so the fewest breaks
-    are one less; a break costs a column only where both bands break at once."""
+    """Fewest diffusion runs that cover the graph, one Euler trail each."""
     runs = 0
     for component in networkx.connected_components(graph):
         odd = sum(1 for node in component if graph.degree(node) % 2)
@@ -64,118 +86,218 @@ def least_runs(graph):
     return runs
 
 
-def pair_columns(fingers):
-    """Pair P and N fingers of one gate net, in schematic order."""
-    columns = []
-    gates = list(dict.fromkeys(finger.gate for finger in fingers))
-    for gate in gates:
-        nfingers = [finger for finger in fingers if finger.kind == "n" and finger.gate == gate]
-        pfingers = [finger for finger in fingers if finger.kind == "p" and finger.gate == gate]
-        for index in range(max(len(nfingers), len(pfingers))):
-            nfinger = nfingers[index] if index < len(nfingers) else None
-            pfinger = pfingers[index] if index < len(pfingers) else None
-            columns.append((gate, nfinger, pfinger))
-    return columns
-
-
-def _orient(finger, previous, flip):
-    """Place a finger so that it shares diffusion with the previous one where it can."""
-    if previous is not None:
-        if finger.source == previous.right:
-            return Placed(finger, finger.source, finger.drain), True
-        if finger.drain == previous.right:
-            return Placed(finger, finger.drain, finger.source), True
-    if flip:
-        return Placed(finger, finger.drain, finger.source), False
-    return Placed(finger, finger.source, finger.drain), False
-
-
-def _build(sequence, flips):
-    """Columns for one sequence; flips[i] turns the i-th finger that starts a run."""
-    columns = []
-    last = {"n": None, "p": None}
-    starts = 0
-
-    def start():
-        nonlocal starts
-        starts += 1
-        return flips[starts - 1] if starts <= len(flips) else False
-
-    for gate, nfinger, pfinger in sequence:
-        placed = {}
-        needs_break = False
-        for kind, finger in (("n", nfinger), ("p", pfinger)):
-            if finger is None:
-                placed[kind] = None
-                continue
-            previous = last[kind] if columns and columns[-1].band(kind) else None
-            placed[kind], shared = _orient(finger, previous, False)
-            if previous is not None and not shared:
-                needs_break = True
-        if needs_break:
-            columns.append(Column(None, None, None))
-        for kind, finger in (("n", nfinger), ("p", pfinger)):
-            if finger is None:
-                continue
-            previous = last[kind] if columns and columns[-1].band(kind) else None
-            if previous is None:
-                placed[kind], _ = _orient(finger, None, start())
-        column = Column(gate, placed["n"], placed["p"])
-        columns.append(column)
-        for kind in ("n", "p"):
-            if placed[kind] is not None:
-                last[kind] = placed[kind]
-    return columns, starts
-
-
-def _wire(columns):
-    spans = {}
-    for index, column in enumerate(columns):
-        for net in (column.gate,
-                    column.n and column.n.left, column.n and column.n.right,
-                    column.p and column.p.left, column.p and column.p.right):
-            if net and net not in SUPPLIES:
-                low, high = spans.get(net, (index, index))
-                spans[net] = (min(low, index), max(high, index))
-    return sum(high - low for low, high in spans.values())
-
-
-def _key(columns):
-    return tuple((column.gate,
-                  column.n and (column.n.finger.name, column.n.left),
-                  column.p and (column.p.finger.name, column.p.left)) for column in columns)
-
-
-def _shape(columns):
-    """What a layout sees of a candidate: nets and widths, not finger names."""
+def shape(columns):
+    """What a layout sees of an order: nets and widths, not finger names."""
     return tuple((column.gate,
                   column.n and (column.n.left, column.n.right, column.n.finger.width),
                   column.p and (column.p.left, column.p.right, column.p.finger.width))
                  for column in columns)
 
 
-def candidates(fingers, limit=MAX_CANDIDATES):
-    """Column orders by rising cost (width, then wire); equal costs keep the order found."""
-    if not fingers:
-        return [Order([], (0, 0))]
-    pairs = pair_columns(fingers)
-    floor = len(pairs) + sum(least_runs(diffusion_graph(fingers, kind)) - 1 for kind in "np")
-    found = {}
+def _spans(columns, skip=()):
+    """Column span of every signal net, from its gates and diffusion."""
+    spans = {}
+    for index, column in enumerate(columns):
+        nets = [column.gate]
+        for placed in (column.n, column.p):
+            if placed:
+                nets += [placed.left, placed.right]
+        for net in nets:
+            if net and net not in SUPPLIES and net not in skip:
+                low, high = spans.get(net, (index, index))
+                spans[net] = (min(low, index), max(high, index))
+    return spans
+
+
+def _density(spans, count):
+    """Most nets that cross one boundary between columns."""
+    crossing = [0] * max(count - 1, 0)
+    for low, high in spans.values():
+        for boundary in range(low, high):
+            crossing[boundary] += 1
+    return max(crossing, default=0)
+
+
+def _slots(columns, net):
+    """Diffusion areas of a net: each shared slot counts once, each run end once."""
     count = 0
-    for sequence in itertools.permutations(pairs):
-        _, starts = _build(sequence, ())
-        for flips in itertools.product((False, True), repeat=min(starts, 6)):
-            if count >= limit:
-                break
-            count += 1
-            columns, _ = _build(sequence, flips)
-            shape = _shape(columns)
-            if shape not in found:
-                found[shape] = Order(columns, (len(columns), _wire(columns)), floor)
-        if count >= limit:
-            break
-    return sorted(found.values(), key=lambda candidate: candidate.cost)
+    for kind in "np":
+        previous = None
+        for column in columns + [Column(None, None, None)]:
+            placed = column.band(kind)
+            if previous and previous.right == net:
+                count += 1
+            if placed and placed.left == net and not (previous and previous.right == net):
+                count += 1
+            previous = placed
+    return count
 
 
-def order(fingers, limit=MAX_CANDIDATES):
-    return candidates(fingers, limit)[0]
+def costs(columns, dynamic=(), clock=None):
+    """Terms of the ordering cost, each in its own unit."""
+    wire_spans = _spans(columns, skip={clock})
+    pitch = 2 * t.SITE_WIDTH / 1000
+    terms = {
+        "width": 2 * len(columns) + 1,
+        "density": _density(_spans(columns), len(columns)),
+        "wire": sum(high - low for low, high in wire_spans.values()) * pitch,
+        "dynamic": sum(_slots(columns, net) for net in dynamic),
+        "clock_cap": 0.0,
+        "clock_energy": 0.0,
+    }
+    if clock:
+        low, high = _spans(columns).get(clock, (0, 0))
+        terms["clock_cap"] = (high - low) * pitch
+        terms["clock_energy"] = terms["clock_cap"]
+    return terms
+
+
+def total(terms, weights=WEIGHTS):
+    cost = sum(weights[name] * value for name, value in terms.items())
+    if terms["density"] > len(t.MET1_USABLE):
+        cost += OVERFLOW * (terms["density"] - len(t.MET1_USABLE))
+    return cost
+
+
+def best(orders):
+    """The cheapest order; equal costs fall to the order's shape, so every run agrees."""
+    return min(orders, key=lambda order: (order.cost, order.key))
+
+
+class _Search:
+    """Depth-first search for column orders whose N and P fingers share diffusion."""
+
+    def __init__(self, fingers, steps):
+        self.gates = list(dict.fromkeys(finger.gate for finger in fingers))
+        ordered = sorted(fingers, key=lambda finger: finger.name)
+        self.left = {(gate, kind): [finger for finger in ordered
+                                    if finger.gate == gate and finger.kind == kind]
+                     for gate in self.gates for kind in "np"}
+        self.steps = steps
+        self.found = []
+        self.seen = set()
+        self.best_width = None
+        self.limit = MAX_CANDIDATES
+
+    def needed(self):
+        return sum(max(len(self.left[gate, "n"]), len(self.left[gate, "p"])) for gate in self.gates)
+
+    def choices(self, gate, kind):
+        """One finger of each kind left for a band, or none where the other band has more
+        of this gate left."""
+        pool = self.left[gate, kind]
+        other = self.left[gate, "p" if kind == "n" else "n"]
+        unique = {}
+        for finger in pool:
+            unique.setdefault((finger.source, finger.drain, finger.width), finger)
+        options = list(unique.values())
+        if len(pool) < len(other):
+            options.append(None)
+        return options
+
+    @staticmethod
+    def orient(finger, previous):
+        """Ways to lay a finger, with whether it joins the previous diffusion."""
+        if finger is None:
+            return [(None, False)]
+        if previous is not None:
+            if finger.source == previous.right:
+                return [(Placed(finger, finger.source, finger.drain), True)]
+            if finger.drain == previous.right:
+                return [(Placed(finger, finger.drain, finger.source), True)]
+        ways = [(Placed(finger, finger.source, finger.drain), False)]
+        if finger.source != finger.drain:
+            ways.append((Placed(finger, finger.drain, finger.source), False))
+        return ways
+
+    def options(self, columns):
+        """Next columns, those that break no diffusion first."""
+        last = columns[-1] if columns else None
+        found = []
+        for rank, gate in enumerate(self.gates):
+            for nfinger in self.choices(gate, "n"):
+                for pfinger in self.choices(gate, "p"):
+                    if nfinger is None and pfinger is None:
+                        continue
+                    for nplaced, njoined in self.orient(nfinger, last and last.n):
+                        for pplaced, pjoined in self.orient(pfinger, last and last.p):
+                            split = ((last is not None and last.n is not None and nplaced is not None
+                                      and not njoined)
+                                     or (last is not None and last.p is not None
+                                         and pplaced is not None and not pjoined))
+                            fresh = (nplaced is not None and not njoined) + (pplaced is not None
+                                                                             and not pjoined)
+                            found.append((split, fresh, rank, Column(gate, nplaced, pplaced)))
+        found.sort(key=lambda item: item[:3])
+        return [(split, column) for split, _, _, column in found]
+
+    def take(self, column, back=False):
+        for kind in "np":
+            placed = column.band(kind)
+            if placed is None:
+                continue
+            pool = self.left[column.gate, kind]
+            if back:
+                pool.append(placed.finger)
+                pool.sort(key=lambda finger: finger.name)
+            else:
+                pool.remove(placed.finger)
+
+    def run(self, columns):
+        if self.steps <= 0 or len(self.found) >= self.limit:
+            return
+        self.steps -= 1
+        if not any(self.left.values()):
+            key = shape(columns)
+            if key not in self.seen:
+                self.seen.add(key)
+                self.found.append(list(columns))
+                width = len(columns)
+                self.best_width = width if self.best_width is None else min(self.best_width, width)
+            return
+        if self.best_width is not None and len(columns) + self.needed() > self.best_width:
+            return
+        for split, column in self.options(columns):
+            added = [Column(None, None, None), column] if split else [column]
+            self.take(column)
+            self.run(columns + added)
+            self.take(column, back=True)
+            if self.steps <= 0 or len(self.found) >= self.limit:
+                return
+
+    def start(self):
+        """Share the step and candidate counts among the first columns, so that every
+        start is tried."""
+        firsts = self.options([])
+        steps = self.steps
+        for index, (_, column) in enumerate(firsts):
+            remaining = len(firsts) - index
+            budget = steps // remaining
+            self.steps = budget
+            self.limit = len(self.found) + max(1, (MAX_CANDIDATES - len(self.found)) // remaining)
+            self.take(column)
+            self.run([column])
+            self.take(column, back=True)
+            steps -= budget - self.steps
+
+
+def candidates(fingers, dynamic=(), clock=None, weights=WEIGHTS, steps=MAX_STEPS):
+    """Column orders found within a count of search steps, cheapest first."""
+    if not fingers:
+        return [Order([], 0.0)]
+    floor = sum(max(sum(1 for finger in fingers if finger.gate == gate and finger.kind == kind)
+                    for kind in "np")
+                for gate in dict.fromkeys(finger.gate for finger in fingers))
+    search = _Search(fingers, steps)
+    search.start()
+    if not search.found:
+        raise UtfoldError("no column order found within the search's step count")
+    orders = []
+    for columns in search.found:
+        terms = costs(columns, dynamic, clock)
+        orders.append(Order(columns, total(terms, weights), floor, terms))
+    return sorted(orders, key=lambda order: (order.cost, order.key))
+
+
+def order(fingers, **options):
+    return candidates(fingers, **options)[0]

@@ -88,6 +88,7 @@ PSDM = (P_BOTTOM - um(0.125), ROW_HEIGHT + um(0.19))
 
 # tap cell; its P+ tap straddles the VGND edge below the hvntm band
 TAP_WIDTH = um(0.96)
+TAP_PITCH = 58 * SITE_WIDTH
 P_TAP = (um(0.205), um(-0.205), um(0.755), um(0.205))
 N_TAP = (um(0.33), um(3.125), um(0.63), um(3.535))
 
@@ -137,6 +138,35 @@ def routing_grids():
     return li1_x, met1_y
 
 
+def _routing_grid(name, xs, ys, layers, widths, via):
+    """A laygo2 routing grid: vertical wires on xs, horizontal wires on ys, one via."""
+    from laygo2.object.grid import CircularMapping, CircularMappingArray
+
+    vertical, horizontal = layers
+    vwidth, hwidth = widths
+    x_grid = laygo2.OneDimGrid(name=f"{name}_x", scope=xs[0], elements=xs[1])
+    y_grid = laygo2.OneDimGrid(name=f"{name}_y", scope=ys[0], elements=ys[1])
+    count_x = len(xs[1])
+    count_y = len(ys[1])
+    template = laygo2.NativeInstanceTemplate(libname="utfold", cellname=via,
+                                             bbox=[[-CONTACT // 2, -CONTACT // 2],
+                                                   [CONTACT // 2, CONTACT // 2]])
+    return laygo2.RoutingGrid(
+        name=name, vgrid=x_grid, hgrid=y_grid,
+        vwidth=CircularMapping([vwidth] * count_x), hwidth=CircularMapping([hwidth] * count_y),
+        vextension=CircularMapping([vwidth // 2] * count_x),
+        hextension=CircularMapping([hwidth // 2] * count_y),
+        vlayer=CircularMapping([[vertical, "drawing"]] * count_x, dtype=object),
+        hlayer=CircularMapping([[horizontal, "drawing"]] * count_y, dtype=object),
+        pin_vlayer=CircularMapping([[vertical, "pin"]] * count_x, dtype=object),
+        pin_hlayer=CircularMapping([[horizontal, "pin"]] * count_y, dtype=object),
+        viamap=CircularMappingArray([[template] * count_y] * count_x, dtype=object),
+        xcolor=CircularMapping([None] * count_x, dtype=object),
+        ycolor=CircularMapping([None] * count_y, dtype=object),
+        vextension0=CircularMapping([vwidth // 2] * count_x),
+        hextension0=CircularMapping([hwidth // 2] * count_y))
+
+
 PLACEMENT = placement_grid()
 LI1_X, MET1_Y = routing_grids()
 
@@ -166,3 +196,19 @@ def slot_x(slot, columns):
 
 def met1_track(index):
     return int(MET1_Y[index][0])
+
+
+# li1 wires run vertically on the li1 tracks and jog on these heights: the usable met1
+# tracks, where an mcon can land, and the poly contact rows
+LI1_LEVELS = sorted({MET1_OFFSET + MET1_PITCH * index for index in MET1_USABLE} | set(POLY_ROWS))
+
+# routing grids: poly contacts on the gate columns, li1, and met1 over mcon
+POLY_GRID = _routing_grid("poly", ([0, 2 * LI1_PITCH], [LI1_OFFSET + LI1_PITCH]),
+                          ([0, ROW_HEIGHT], list(POLY_ROWS)), ("poly", "li1"),
+                          (GATE_LENGTH, LI1_WIDTH), "licon")
+LI1_GRID = _routing_grid("li1", ([0, LI1_PITCH], [LI1_OFFSET]), ([0, ROW_HEIGHT], LI1_LEVELS),
+                         ("li1", "li1"), (LI1_WIDTH, LI1_WIDTH), "mcon")
+MET1_GRID = _routing_grid("met1", ([0, LI1_PITCH], [LI1_OFFSET]),
+                          ([0, ROW_HEIGHT], [MET1_OFFSET + MET1_PITCH * index
+                                             for index in range(MET1_TRACKS)]),
+                          ("li1", "met1"), (LI1_WIDTH, MET1_WIDTH), "mcon")

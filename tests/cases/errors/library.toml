@@ -23,3 +23,11 @@ pins = { A = "input", B = "input", Y = "output" }
 [cell.undriven_gate]
 kind = "logic"
 pins = { A = "input", Y = "output" }
+
+[cell.pband_vgnd]
+kind = "logic"
+pins = { A = "input", Y = "output" }
+
+[cell.w41]
+kind = "logic"
+pins = { A = "input", Y = "output" }
