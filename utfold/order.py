@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+import random
+
 import networkx
 
 from . import template as t
@@ -9,6 +11,8 @@ from .netlist import SUPPLIES, UtfoldError
 
 MAX_STEPS = 60000
 MAX_CANDIDATES = 400
+MAX_DIVES = 400
+SEED = 1
 
 # cost of one unit of each term; the clock terms are priced by the flop part
 WEIGHTS = {
@@ -265,6 +269,41 @@ class _Search:
             if self.steps <= 0 or len(self.found) >= self.limit:
                 return
 
+    def odd(self, kind):
+        """Nets of odd degree in what is left of one band's diffusion graph."""
+        degree = {}
+        for (_, band), pool in self.left.items():
+            if band != kind:
+                continue
+            for finger in pool:
+                for net in (finger.source, finger.drain):
+                    degree[net] = degree.get(net, 0) + 1
+        return {net for net, count in degree.items() if count % 2}
+
+    def dive(self, rng):
+        """One greedy pass: the best next column each time, ties broken at random, and a
+        new diffusion run started on a net of odd degree where there is one."""
+        columns = []
+        taken = []
+        while any(self.left.values()):
+            odd = {kind: self.odd(kind) for kind in "np"}
+            scored = []
+            for split, column in self.options(columns):
+                fresh = 0
+                for kind in "np":
+                    placed = column.band(kind)
+                    last = columns[-1].band(kind) if columns else None
+                    if placed and not (last and last.right == placed.left):
+                        fresh += 1 if placed.left in odd[kind] else 2
+                scored.append(((split, fresh, rng.random()), split, column))
+            _, split, column = min(scored, key=lambda item: item[0])
+            columns += [Column(None, None, None), column] if split else [column]
+            self.take(column)
+            taken.append(column)
+        for column in reversed(taken):
+            self.take(column, back=True)
+        return columns
+
     def start(self):
         """Share the step and candidate counts among the first columns, so that every
         start is tried."""
@@ -290,6 +329,15 @@ def candidates(fingers, dynamic=(), clock=None, weights=WEIGHTS, steps=MAX_STEPS
                 for gate in dict.fromkeys(finger.gate for finger in fingers))
     search = _Search(fingers, steps)
     search.start()
+
+    # greedy passes with a fixed seed reach orders that the bounded search does not
+    rng = random.Random(SEED)
+    for _ in range(MAX_DIVES):
+        columns = search.dive(rng)
+        key = shape(columns)
+        if key not in search.seen:
+            search.seen.add(key)
+            search.found.append(columns)
     if not search.found:
         raise UtfoldError("no column order found within the search's step count")
     orders = []
