@@ -60,3 +60,29 @@ def test_fill_without_whole_sites_fails(tmp_path, sites):
     (tmp_path / "fill.spice").write_text(".subckt fill VGND VNB VPB VPWR\n.ends\n")
     with pytest.raises(UtfoldError, match="whole number of sites"):
         read_cell("fill", tmp_path)
+
+
+INVERTER = (".subckt cell A VGND VNB VPB VPWR Y\n"
+            "XMN Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5\n"
+            "XMP Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5\n.ends\n")
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('pins = { A = "clock", Y = "clock" }', "more than one clock pin"),
+    ('pins = { A = "input", Y = "output" }\ndynamic = ["Z"]', "dynamic node Z"),
+])
+def test_library_entry_refused(tmp_path, entry, message):
+    from utfold.netlist import read_cell
+    (tmp_path / "library.toml").write_text(f"[cell.cell]\n{entry}\n")
+    (tmp_path / "cell.spice").write_text(INVERTER)
+    with pytest.raises(UtfoldError, match=message):
+        read_cell("cell", tmp_path)
+
+
+def test_clock_and_dynamic_read(tmp_path):
+    from utfold.netlist import read_cell
+    (tmp_path / "library.toml").write_text(
+        '[cell.cell]\npins = { A = "clock", Y = "output" }\ndynamic = ["Y"]\n')
+    (tmp_path / "cell.spice").write_text(INVERTER)
+    cell = read_cell("cell", tmp_path)
+    assert cell.clock == "A" and cell.dynamic == ("Y",)

@@ -92,7 +92,7 @@ def build(name, cells_dir="cells"):
         raise UtfoldError(f"{name}: no devices")
     fingers = fold(cell)
     first_error = None
-    for attempt, chosen in enumerate(candidates(fingers)):
+    for attempt, chosen in enumerate(candidates(fingers, cell.dynamic, cell.clock)):
         if attempt >= MAX_ROUTE_TRIES:
             break
         placement = place(cell, chosen)
@@ -100,7 +100,7 @@ def build(name, cells_dir="cells"):
         if problems:
             raise UtfoldError(problems[0])
         try:
-            routing = route(placement)
+            routing = route(placement, cell.clock)
         except UtfoldError as error:
             first_error = first_error or error
             continue

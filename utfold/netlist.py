@@ -44,10 +44,16 @@ class Cell:
     pins: dict
     function: dict
     sites: int = 0
+    dynamic: tuple = ()
 
     @property
     def signal_pins(self):
         return [port for port in self.ports if port not in SUPPLIES]
+
+    @property
+    def clock(self):
+        clocks = [pin for pin, role in self.pins.items() if role == "clock"]
+        return clocks[0] if clocks else None
 
 
 SCALES = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"),
@@ -243,4 +249,13 @@ def read_cell(name, cells_dir="cells"):
     sites = entry.get("sites", 0)
     if kind == "fill" and (not isinstance(sites, int) or sites < 1):
         raise UtfoldError(f"{name}: a fill cell needs a whole number of sites in library.toml")
-    return Cell(name, ports, devices, kind, pins, entry.get("function", {}), sites)
+    if sum(1 for role in pins.values() if role == "clock") > 1:
+        raise UtfoldError(f"{name}: more than one clock pin in library.toml")
+
+    # dynamic nodes, priced by the ordering
+    nets = {device.drain for device in devices} | {device.source for device in devices}
+    dynamic = tuple(entry.get("dynamic", ()))
+    for net in dynamic:
+        if net not in nets:
+            raise UtfoldError(f"{name}: dynamic node {net} is on no device's diffusion")
+    return Cell(name, ports, devices, kind, pins, entry.get("function", {}), sites, dynamic)
