@@ -34,10 +34,37 @@ Inputs
 
 The schematic is a ``.subckt`` whose devices are ``X`` lines of
 sky130_fd_pr__nfet_g5v0d10v5 (body VNB) or sky130_fd_pr__pfet_g5v0d10v5 (body
-VPB), with ``w`` and ``l`` in um. Every length must be 0.5 um, every width at
-least 0.42 um, and a cell holds at most 40 transistors. VGND and VPWR are
-always ports. The library entry gives the kind and the role of every other
-port.
+VPB). Every length must be 0.5 um, every finger at least 0.42 um wide, and a
+cell holds at most 40 transistors. VGND and VPWR are always ports. The library
+entry gives the kind and the role of every other port.
+
+The reader takes the netlist forms that the PDK's cell library, Magic's
+extraction and xschem with the PDK's symbols write. Numbers may carry the
+SPICE scale suffixes (f, p, n, u, m, k, meg, g), and a bare number is in um,
+as the PDK's scale makes it, so ``w=0.42`` and ``w=420000u`` are the same
+width. Parameter names may be in either case and lines may continue with
+``+``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - parameter
+     - meaning
+   * - w, l
+     - total width and length; required
+   * - nf
+     - that many equal fingers of w/nf, which must come to whole nm
+   * - m, mult
+     - that many parallel devices; where both are given they must agree
+   * - ad, as, pd, ps, nrd, nrs, sa, sb, sd
+     - ignored, because utfold draws its own diffusion, so xschem's quoted
+       expressions may stand here
+   * - anything else
+     - an error that names the parameter
+
+A net that reaches only gates and is not a port would float, so it is refused
+with an error that names it.
 
 .. code-block:: toml
 
@@ -57,9 +84,15 @@ port.
        devices
    * - pins
      - each signal port with its role: ``input``, ``output`` or ``clock``
+       (at most one clock)
    * - function
      - each output as an expression of the inputs with ``!``, ``&``, ``|``,
        ``^``, ``0`` and ``1``, for the Verilog model
+   * - dynamic
+     - the nets that hold charge with no static path, which the ordering
+       keeps small (optional)
+   * - sites
+     - the width of a fill cell in sites
 
 Steps
 -----
@@ -67,35 +100,101 @@ Steps
 **Fold.** A device wider than its band becomes the fewest equal fingers that
 fit (N band 0.755 um, P band 1.50 um), each at least 0.42 um.
 
-**Order.** Fingers of one gate net are paired into gate columns, a P finger
-over an N finger, in schematic order. Unpaired fingers take a column of their
-own. utfold then searches column orders, and for each the orientation of the
-fingers that start a diffusion run, so that neighbouring fingers share
-diffusion. Where they can't, an empty column breaks the diffusion. Candidates
-are ranked by width and then by the spread of each net other than the
-supplies, and equal costs keep the order in which they were found. The search
-stops after 20,000 candidates. The fewest diffusion runs that each band needs
-(one Euler trail a run, from networkx) is recorded as the floor of the width.
+**Order.** Each finger is an edge between its source and drain nets in the N
+or P diffusion graph. A gate column holds one N and one P finger of the same
+gate net, or one unpaired finger, and a gate net takes as many columns as its
+larger band has fingers. utfold searches column orders in which neighbouring
+fingers share a diffusion, which is an Euler trail through both graphs, and
+puts an empty column wherever a band can't continue. Fingers keep the nets of
+the schematic, so a series stack is never reordered. Two searches feed the
+candidates, and both are bounded by counts:
+
+* a depth-first search that tries sharing columns first and drops any order
+  wider than the narrowest found (60,000 steps, 400 orders, shared among the
+  first columns);
+* 400 greedy passes that take the best next column each time, with ties broken
+  by a random generator of fixed seed, and that start each diffusion run on a
+  net of odd degree where there is one.
+
+Every candidate gets one cost, the weighted sum of the terms below. The
+cheapest is tried first, and equal costs fall to a fixed key of the order, so
+every run picks the same layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - term
+     - weight
+     - what it counts
+   * - width
+     - 100
+     - cell width in sites, breaks included
+   * - density
+     - 20
+     - the most nets that cross one boundary between columns, plus 1,000 for
+       each net over the 9 usable met1 tracks
+   * - wire
+     - 1
+     - the column spread of every net but the supplies and the clock, in um
+   * - dynamic
+     - 5
+     - diffusion areas of the nets listed as ``dynamic`` (a shared slot counts
+       once)
+   * - clock_cap, clock_energy
+     - 0
+     - the spread of the clock net, in um; these weights are set with the
+       flop's per-unit capacitances
+
+The least width is recorded as the floor: each gate net's columns plus one
+break for each diffusion run beyond the first that a band needs (networkx
+counts the odd nets of each graph).
 
 **Place.** Columns take their x from the laygo2 grids of the template: gates
 on the odd li1 tracks, contacts on the even ones, the two end contacts moved
-0.05 um inwards. Fingers are drawn against the channel side of their band. A
-diffusion contact is placed only where its net leaves the slot: a net seen at
-one slot only, on no gate and no port, is an inner stack node and stays
-uncontacted.
+0.05 um inwards. Fingers are drawn against the channel side of their band.
+Where two fingers of unequal width share a diffusion, the wider one carries
+its diffusion 0.37 um past its poly edge, and the build refuses any step
+outside 0.355 to 0.385 um (see :doc:`template`). A diffusion contact is placed
+only where its net leaves the slot: a net seen at one slot only, on no gate
+and no port, is an inner stack node and stays uncontacted.
 
 **Route.** VGND contacts of the N band and VPWR contacts of the P band run
-straight to their rails on li1. Every other net is routed on li1, nets of
-wider span first: either one vertical strip where all its contacts share a
-track, or a horizontal wire on one of the two poly-contact rows of the channel
-with vertical strips from each contact. Every pair of nets keeps 0.17 um
-apart. The search tries each row for each net, backtracks, and stops after
-20,000 tries. If no order of the first 200 candidates routes, the build fails
-and names the net that could not be placed. Each signal pin is then grown, if
-needed, until two usable met1 tracks can land on it.
+straight to their rails on li1. Every other net is routed by a maze search on
+a graph made from three laygo2 routing grids of the template:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - grid
+     - what it holds
+   * - poly
+     - the poly contact of each gate column, on one of the two rows of the
+       channel (1.605 and 1.95 um)
+   * - li1
+     - vertical wires on every li1 track, with horizontal jogs on the usable
+       met1 heights and the poly contact rows
+   * - met1
+     - horizontal wires on the 9 usable tracks, reached from li1 by mcon
+
+Each edge of the graph carries its shapes, and an edge is closed to a net once
+a shape of another net comes within the layer's spacing (li1 0.17 um, met1
+0.14 um, mcon 0.19 um), so a routed cell keeps its spacing by construction. A
+met1 wire costs twice as much as li1 per um and each mcon as much as 8 um of
+li1, so met1 is used only where li1 can't complete a net. An edge that would
+leave an unrouted gate with no room for its poly contact is closed as well.
+The clock net goes first and then the others by falling span. A net connects
+terminal by terminal to the nearest part of what it has already reached. When
+a net can't be completed it moves to the front and the cell is routed again,
+up to 12 times, and after that the next candidate order is tried. If none of
+the first 200 routes, the build fails and names the net. As soon as a signal
+pin is routed, its li1 is grown until two usable met1 tracks can land on it,
+and both landings are kept clear of the cell's own met1. Met1 inside the cell
+is written to the LEF as an obstruction.
 
 **Emit.** The layout is a list of elements (the row's bands and rails, taps,
-fingers, gates and contact columns) and li1 wires. The laygo2 back end, used
+fingers, gates and contact columns) and the li1, mcon and met1 wires. The laygo2 back end, used
 by default, turns each element kind into a laygo2 ``UserDefinedTemplate``,
 places its instances on the laygo2 placement grids of the template, and writes
 the design with laygo2's gdspy export. That export writes laygo2's integer
@@ -107,7 +206,7 @@ every layer of every cell.
 Limits of this release
 ----------------------
 
-The router uses li1 only. A net that needs met1 inside the cell, a supply on a
-gate, or VGND in the P band (VPWR in the N band) is reported as unroutable.
-The clock terms of the cost, the density and dynamic-node terms, and
-series-stack order are not in the search yet.
+A supply on a gate, or VGND in the P band (VPWR in the N band), is reported as
+unroutable. Two columns of one gate net are joined on li1, never by poly. The
+clock terms count only the clock's spread until the flop part fits their
+per-unit capacitances.
