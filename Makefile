@@ -4,8 +4,9 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := uf_inv_1 uf_tie_1 uf_tap_1 uf_fill_1 uf_fill_2 uf_fill_4 uf_fill_8
+TIMED := uf_inv_1 uf_tie_1
 
-.PHONY: all cells views extract signoff test unit clean
+.PHONY: all cells extract lib views signoff test unit clean
 
 all: cells
 
@@ -15,19 +16,25 @@ $(VENV)/ready: pyproject.toml requirements.lock
 	$(PY) -m pip install --no-cache-dir --quiet --no-deps -e .
 	touch $@
 
-# build GDS, LEF and CDL into build/
+# build GDS, LEF, CDL and Verilog into build/, with specify delays from the committed Liberty
 cells: $(VENV)/ready
 	$(PY) -m utfold build $(CELLS)
-
-# copy the built LEF and Verilog views over the committed ones
-views: cells
-	cp build/lef/*.lef lef/
-	cp build/verilog/*.v verilog/
+	$(PY) -m utfold.verilog --liberty lib/utfold_tt.lib --out build/verilog
 
 extract: cells
-	signoff extract signoff/utfold.toml $(CELLS)
+	signoff extract signoff/utfold.toml $(TIMED)
 
-signoff: cells
+# characterise the extracted cells into build/lib
+lib: extract
+	$(PY) -m utfold characterise $(TIMED) --out build/lib
+
+# copy the built LEF, Verilog and Liberty over the committed views
+views: lib
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+	cp build/lib/*.lib lib/
+
+signoff: lib
 	@start=$$(date +%s); status=0; signoff run signoff/utfold.toml || status=$$?; \
 	echo "signoff run: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 

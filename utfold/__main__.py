@@ -7,6 +7,7 @@ import tempfile
 from pathlib import Path
 
 from .build import build
+from .characterise import add_command as add_characterise, run_command as run_characterise
 from .emit import write_cdl, write_gds, write_gds_laygo2, write_lef, write_site_lef
 from .netlist import UtfoldError, read_library
 from .verilog import write_model
@@ -22,7 +23,10 @@ def main(argv=None):
     make.add_argument("--cells-dir", default="cells")
     make.add_argument("--out", default="build")
     make.add_argument("--backend", choices=("laygo2", "gdstk"), default="laygo2")
+    add_characterise(commands)
     args = parser.parse_args(argv)
+    if args.command == "characterise":
+        return run_characterise(args)
 
     try:
         names = args.cells or list(read_library(Path(args.cells_dir) / "library.toml").get("cell", {}))

@@ -332,7 +332,7 @@ class Router:
                 key = (node, ("m", k, index))
                 if self.blocked[key] - {net}:
                     continue
-                if node in tree or self.covered(net, node):
+                if self.covered(net, node):
                     found.append((index, node))
         return found
 

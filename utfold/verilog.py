@@ -1,9 +1,12 @@
 # Verilog models
 
+import argparse
 import re
+import sys
 from pathlib import Path
 
-from .netlist import SUPPLIES
+from .liberty import greatest
+from .netlist import SUPPLIES, UtfoldError, read_cell
 
 OPERATORS = {"!": "~", "&": "&", "|": "|", "^": "^", "(": "(", ")": ")"}
 
@@ -41,3 +44,98 @@ def model(cell, command):
 def write_model(cell, path, command):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(model(cell, command))
+
+
+# specify delays from Liberty
+
+SPECIFY_COMMAND = "python -m utfold.verilog"
+TIME_UNITS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
+
+
+def _time_unit(library, path):
+    text = str(library.get("time_unit", "")).strip('"')
+    match = re.fullmatch(r"([0-9.]+)\s*(ps|ns|us)", text)
+    if not match:
+        raise ValueError(f"{path}: can't read time_unit '{text}'")
+    return float(match.group(1)) * TIME_UNITS[match.group(2)]
+
+
+def centre(table):
+    """The middle entry of a delay table, which lies within the table's range."""
+    rows, columns = table.shape
+    return float(table[rows // 2, columns // 2])
+
+
+def read_delays(path):
+    """{cell: {(input, output): (rise ns, fall ns)}}, the slowest timing group at the table centre."""
+    # liberty-parser loads sympy, which would slow every utfold build, so it is imported here
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no Liberty file {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise ValueError(f"{path}: can't read the Liberty file ({error})") from None
+    unit = _time_unit(library, path)
+    delays = {}
+    for group in library.get_groups("cell"):
+        cell = str(group.args[0]).strip('"')
+        found = {}
+        for pin in group.get_groups("pin"):
+            output = str(pin.args[0]).strip('"')
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                edges = []
+                for kind in ("cell_rise", "cell_fall"):
+                    tables = timing.get_groups(kind)
+                    if len(tables) != 1:
+                        raise ValueError(f"{path}: {cell} {related} to {output} has "
+                                         f"{len(tables)} {kind} tables")
+                    edges.append(centre(tables[0].get_array("values")) * unit)
+                found.setdefault((related, output), []).append(edges)
+        if found:
+            delays[cell] = {arc: (greatest(edge[0] for edge in groups),
+                                  greatest(edge[1] for edge in groups))
+                            for arc, groups in found.items()}
+    return delays
+
+
+def timed_model(cell, delays, command):
+    lines = model(cell, command).splitlines()
+    specify = ["  specify"]
+    for (related, output), (rise, fall) in sorted(delays.items()):
+        specify.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    specify.append("  endspecify")
+    end = lines.index("endmodule")
+    return "\n".join(lines[:end] + specify + lines[end:]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=SPECIFY_COMMAND,
+                                     description="write Verilog models with specify delays")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell with timing)")
+    parser.add_argument("--liberty", default="lib/utfold_tt.lib")
+    parser.add_argument("--out", default="build/verilog")
+    parser.add_argument("--cells-dir", default="cells")
+    args = parser.parse_args(argv)
+    command = f"{SPECIFY_COMMAND} --liberty {args.liberty}"
+    try:
+        delays = read_delays(args.liberty)
+        names = args.cells or sorted(delays)
+        for name in names:
+            if name not in delays:
+                raise UtfoldError(f"{args.liberty}: {name} has no timing arc")
+            path = Path(args.out) / f"{name}.v"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(timed_model(read_cell(name, args.cells_dir), delays[name], command))
+            print(f"verilog: wrote {path}", flush=True)
+    except (UtfoldError, ValueError) as error:
+        print(f"utfold: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

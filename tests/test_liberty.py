@@ -1,0 +1,114 @@
+# Liberty function and writer tests
+
+import pytest
+from liberty.parser import parse_liberty
+
+from utfold.liberty import (Arc, CellData, Corner, condition, evaluate, liberty_function,
+                            parse_function, write_library)
+from utfold.netlist import UtfoldError
+
+TT = Corner("tt", "tt", 3.3, 25.0)
+SLEWS = [20e-12, 100e-12]
+LOADS = [2e-15, 20e-15]
+
+
+@pytest.mark.parametrize("text, tree", [
+    ("!A", ("not", ("pin", "A"))),
+    ("A & B | C", ("or", ("and", ("pin", "A"), ("pin", "B")), ("pin", "C"))),
+    ("A | B & C", ("or", ("pin", "A"), ("and", ("pin", "B"), ("pin", "C")))),
+    ("A ^ B & C", ("xor", ("pin", "A"), ("and", ("pin", "B"), ("pin", "C")))),
+    ("A | B ^ C", ("or", ("pin", "A"), ("xor", ("pin", "B"), ("pin", "C")))),
+    ("!(A|B)", ("not", ("or", ("pin", "A"), ("pin", "B")))),
+    ("1", ("const", 1)),
+])
+def test_precedence(text, tree):
+    print(f"parsing {text}")
+    assert parse_function(text, ["A", "B", "C"]) == tree
+
+
+@pytest.mark.parametrize("text, message", [
+    ("A &", "ends early"),
+    ("(A", "unclosed"),
+    ("A B", "left over"),
+    ("Q", "no input pin"),
+    ("A + B", "can't read"),
+    ("", "empty"),
+])
+def test_bad_function(text, message):
+    with pytest.raises(UtfoldError, match=message):
+        parse_function(text, ["A", "B"])
+
+
+def test_truth_tables():
+    xor = parse_function("A ^ B", ["A", "B"])
+    assert [evaluate(xor, {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [0, 1, 1, 0]
+    nand = parse_function("!(A & B)", ["A", "B"])
+    assert [evaluate(nand, {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [1, 1, 1, 0]
+
+
+def test_liberty_text():
+    assert liberty_function(parse_function("!A", ["A"])) == "!A"
+    assert liberty_function(parse_function("A & B | !C", ["A", "B", "C"])) == "((A&B)|!C)"
+    assert liberty_function(parse_function("0", [])) == "0"
+    assert condition({"A": 1, "B": 0}) == "A&!B"
+    assert condition({}) == ""
+
+
+def table(value):
+    return [[value, value + 1e-12], [value + 2e-12, value + 3e-12]]
+
+
+def arc(related, sense, when, delay):
+    return Arc(related, "Y", sense, when, table(delay), table(delay), table(delay / 2),
+               table(delay / 2), table(1e-15), table(2e-15))
+
+
+def library(cells):
+    return parse_liberty(write_library(TT, SLEWS, LOADS, cells, ["test library"]))
+
+
+def find(group, kind, name):
+    return next(item for item in group.get_groups(kind) if str(item.args[0]).strip('"') == name)
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, 4e-15), (4e-15, 3e-15)])
+def test_capacitance_is_the_greater(rise, fall):
+    cell = CellData("inv", "5.8608", {"A": (rise, fall)}, {"Y": "!A"},
+                    [arc("A", "negative_unate", None, 1e-10)], [("!A", 1e-11), ("A", 3e-14)])
+    pin = find(find(library([cell]), "cell", "inv"), "pin", "A")
+    print(f"rise {rise:g}, fall {fall:g}: capacitance {pin['capacitance']}")
+    assert float(pin["capacitance"]) == pytest.approx(4e-3)
+    assert float(pin["rise_capacitance"]) == pytest.approx(rise * 1e12)
+
+
+def test_units_and_tables():
+    cell = CellData("inv", "5.8608", {"A": (3e-15, 3e-15)}, {"Y": "!A"},
+                    [arc("A", "negative_unate", None, 1e-10)], [("!A", 1e-11), ("A", 3e-14)])
+    parsed = library([cell])
+    assert str(parsed["time_unit"]).strip('"') == "1ns"
+    assert str(parsed["leakage_power_unit"]).strip('"') == "1nW"
+    inv = find(parsed, "cell", "inv")
+    assert float(inv["area"]) == pytest.approx(5.8608)
+    assert float(inv["cell_leakage_power"]) == pytest.approx((1e-11 + 3e-14) / 2 * 1e9)
+    timing = find(inv, "pin", "Y").get_groups("timing")[0]
+    values = timing.get_group("cell_rise").get_array("values")
+    assert values[1][0] == pytest.approx(0.102)
+    assert "when" not in timing
+
+
+def test_side_states_and_constants():
+    xor = CellData("xor", "10", {"A": (3e-15, 3e-15), "B": (5e-15, 5e-15)}, {"Y": "(A^B)"},
+                   [arc("A", "positive_unate", "!B", 1e-10), arc("A", "negative_unate", "B", 2e-10),
+                    arc("B", "positive_unate", "!A", 1e-10), arc("B", "negative_unate", "A", 2e-10)],
+                   [(condition({"A": a, "B": b}), 1e-11) for a in (0, 1) for b in (0, 1)],
+                   ["B drives Y through pass devices"])
+    tie = CellData("tie", "9.768", {}, {"HI": "1", "LO": "0"}, [], [(None, 0.0)])
+    text = write_library(TT, SLEWS, LOADS, [xor, tie], ["test library"])
+    assert "/* B drives Y through pass devices */" in text
+    parsed = parse_liberty(text)
+    timings = find(find(parsed, "cell", "xor"), "pin", "Y").get_groups("timing")
+    assert [str(item["when"]).strip('"') for item in timings] == ["!B", "B", "!A", "A"]
+    tie_cell = find(parsed, "cell", "tie")
+    assert str(find(tie_cell, "pin", "HI")["function"]).strip('"') == "1"
+    assert str(find(tie_cell, "pin", "LO")["function"]).strip('"') == "0"
+    assert not find(tie_cell, "pin", "HI").get_groups("timing")
