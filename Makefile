@@ -3,8 +3,8 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := uf_inv_1 uf_tie_1 uf_tap_1 uf_fill_1 uf_fill_2 uf_fill_4 uf_fill_8
-TIMED := uf_inv_1 uf_tie_1
+CELLS := uf_inv_1 uf_inv_2 uf_inv_4 uf_buf_1 uf_buf_4 uf_xor2_1 uf_tie_1 uf_tap_1 uf_fill_1 uf_fill_2 uf_fill_4 uf_fill_8
+TIMED := uf_inv_1 uf_inv_2 uf_inv_4 uf_buf_1 uf_buf_4 uf_xor2_1 uf_tie_1
 
 .PHONY: all cells extract lib views signoff test unit clean
 
@@ -26,7 +26,7 @@ extract: cells
 
 # characterise the extracted cells into build/lib
 lib: extract
-	$(PY) -m utfold characterise $(TIMED) --out build/lib
+	$(PY) -m utfold characterise $(TIMED) --out build/lib --lef-dir build/lef
 
 # copy the built LEF, Verilog and Liberty over the committed views
 views: lib

@@ -6,12 +6,14 @@ The library built with it today holds these cells.
 
 | cell | function | width |
 | --- | --- | --- |
-| uf_inv_1 | inverter, Y = !A | 1.44 um |
+| uf_inv_1, uf_inv_2, uf_inv_4 | inverter, Y = !A | 1.44, 2.40, 4.32 um |
+| uf_buf_1, uf_buf_4 | buffer, Y = A (uf_buf_4 is also the clock-tree buffer) | 2.40, 5.28 um |
+| uf_xor2_1 | pass-transistor XOR, Y = A ^ B | 4.32 um |
 | uf_tie_1 | tie-high (HI) and tie-low (LO) outputs | 2.40 um |
 | uf_tap_1 | well and substrate tap for the tapless cells | 0.96 um |
 | uf_fill_1, uf_fill_2, uf_fill_4, uf_fill_8 | fill | 0.48 to 3.84 um |
 
-The TSPC latches and flip-flops, the XOR, buffers and larger inverters are planned. Each one that is not built yet is listed in signoff/pending with its reason.
+The Liberty files lib/utfold_tt.lib (tt, 3.3 V, 25 C) and lib/utfold_ss.lib (ss, 3.0 V, 100 C) time every cell above that has an output. The TSPC latches and flip-flops are planned. Each one that is not built yet is listed in signoff/pending with its reason.
 
 ## Commands
 
@@ -20,9 +22,9 @@ You need two commands. Both set up a Python virtual environment in `.venv` on fi
 | command | what it does |
 | --- | --- |
 | `make` | builds every cell into build/ (GDS, LEF, CDL, Verilog) |
-| `make test` | runs the unit tests, builds the cells and runs the whole `signoff run signoff/utfold.toml` |
+| `make test` | runs the unit tests, builds and characterises the cells, and runs the whole `signoff run signoff/utfold.toml` |
 
-`make views` copies the built LEF and Verilog over the committed views in lef/ and verilog/, which `signoff run` compares with a fresh build. `make extract` writes the extracted netlists to build/extracted/.
+`make lib` extracts the cells with `signoff extract` and characterises them with ngspice into build/lib/. `make views` copies the built LEF, Verilog and Liberty over the committed views in lef/, verilog/ and lib/, which `signoff run` compares with a fresh build. The Verilog models take their specify delays from the committed Liberty, so run `make views` a second time after the Liberty changes.
 
 ## Required tools
 
@@ -40,5 +42,6 @@ pyproject.toml pins the direct dependencies: laygo2, gdstk, networkx, liberty-pa
 | doc/template.rst | every number of the row template |
 | doc/cells.rst | cell topologies, sizes and how they were chosen |
 | doc/design_review.rst | the findings of the design reviews and what covers each |
+| doc/characterise.rst | how the Liberty files are made |
 | doc/signoff.rst | what `signoff run` checks here and what is still open |
 | doc/budget.rst | measured run times |
