@@ -5,7 +5,7 @@ import pytest
 from utfold.fold import fold
 from utfold.match import compare
 from utfold.netlist import read_cell
-from utfold.order import Column, Order, Placed, best, candidates, costs, total
+from utfold.order import WEIGHTS, Column, Order, Placed, best, candidates, costs, total
 
 CASES = "tests/cases/order"
 
@@ -80,4 +80,22 @@ def test_clock_left_out_of_wire():
     cell = read_cell("buf2", CASES)
     columns = candidates(fold(cell))[0].columns
     assert costs(columns, clock="X")["wire"] < costs(columns)["wire"]
-    assert costs(columns, clock="X")["clock_cap"] > 0
+    assert costs(columns, clock="X")["clock_cap"] == 0
+
+
+class FixedClock:
+    def __init__(self, cap, energy):
+        self.values = {"clock_cap": cap, "clock_energy": energy}
+
+    def terms(self, columns):
+        return dict(self.values)
+
+
+def test_clock_terms_priced():
+    cell = read_cell("buf2", CASES)
+    columns = candidates(fold(cell))[0].columns
+    plain = total(costs(columns, clock="X"))
+    priced = total(costs(columns, clock="X", clock_model=FixedClock(2.0, 0.1)))
+    assert priced == pytest.approx(plain + 2.0 * 100 + 0.1 * 1000)
+    assert total(costs(columns, clock="X", clock_model=FixedClock(2.0, 0.1)),
+                 {**WEIGHTS, "clock_cap": 0.0, "clock_energy": 0.0}) == pytest.approx(plain)

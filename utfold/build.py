@@ -1,6 +1,7 @@
 # Cell builder
 
 from . import template as t
+from .clock import ClockModel
 from .fold import fold
 from .devices import Element
 from .geometry import Layout
@@ -92,7 +93,9 @@ def build(name, cells_dir="cells"):
         raise UtfoldError(f"{name}: no devices")
     fingers = fold(cell)
     first_error = None
-    for attempt, chosen in enumerate(candidates(fingers, cell.dynamic, cell.clock)):
+    model = ClockModel(cell) if cell.clock else None
+    for attempt, chosen in enumerate(candidates(fingers, cell.dynamic, cell.clock,
+                                                 clock_model=model)):
         if attempt >= MAX_ROUTE_TRIES:
             break
         placement = place(cell, chosen)

@@ -14,14 +14,14 @@ MAX_CANDIDATES = 400
 MAX_DIVES = 400
 SEED = 1
 
-# cost of one unit of each term; the clock terms are priced by the flop part
+# cost of one unit of each term: a site, a net, a um, a diffusion area, a fF and a pJ
 WEIGHTS = {
     "width": 100.0,
     "density": 20.0,
     "wire": 1.0,
     "dynamic": 5.0,
-    "clock_cap": 0.0,
-    "clock_energy": 0.0,
+    "clock_cap": 1000.0,
+    "clock_energy": 10000.0,
 }
 
 # a column crossing more nets than the usable met1 tracks can't be routed
@@ -137,7 +137,7 @@ def _slots(columns, net):
     return count
 
 
-def costs(columns, dynamic=(), clock=None):
+def costs(columns, dynamic=(), clock=None, clock_model=None):
     """Terms of the ordering cost, each in its own unit."""
     wire_spans = _spans(columns, skip={clock})
     pitch = 2 * t.SITE_WIDTH / 1000
@@ -149,10 +149,8 @@ def costs(columns, dynamic=(), clock=None):
         "clock_cap": 0.0,
         "clock_energy": 0.0,
     }
-    if clock:
-        low, high = _spans(columns).get(clock, (0, 0))
-        terms["clock_cap"] = (high - low) * pitch
-        terms["clock_energy"] = terms["clock_cap"]
+    if clock_model is not None:
+        terms.update(clock_model.terms(columns))
     return terms
 
 
@@ -320,7 +318,8 @@ class _Search:
             steps -= budget - self.steps
 
 
-def candidates(fingers, dynamic=(), clock=None, weights=WEIGHTS, steps=MAX_STEPS):
+def candidates(fingers, dynamic=(), clock=None, weights=WEIGHTS, steps=MAX_STEPS,
+               clock_model=None):
     """Column orders found within a count of search steps, cheapest first."""
     if not fingers:
         return [Order([], 0.0)]
@@ -342,7 +341,7 @@ def candidates(fingers, dynamic=(), clock=None, weights=WEIGHTS, steps=MAX_STEPS
         raise UtfoldError("no column order found within the search's step count")
     orders = []
     for columns in search.found:
-        terms = costs(columns, dynamic, clock)
+        terms = costs(columns, dynamic, clock, clock_model)
         orders.append(Order(columns, total(terms, weights), floor, terms))
     return sorted(orders, key=lambda order: (order.cost, order.key))
 

@@ -140,9 +140,11 @@ def _too_close(first, second):
 
 
 class Router:
-    def __init__(self, placement):
+    def __init__(self, placement, clock=None):
         self.placement = placement
         self.cell = placement.cell
+        self.clock = clock
+        self.clock_tracks = set()
         self.grid = Grid(placement)
         self.blocked = {key: set() for key in self.grid.edges}
         self.placed = []
@@ -332,6 +334,8 @@ class Router:
                 key = (node, ("m", k, index))
                 if self.blocked[key] - {net}:
                     continue
+                if net != self.clock and index in self.clock_tracks:
+                    continue
                 if self.covered(net, node):
                     found.append((index, node))
         return found
@@ -350,6 +354,8 @@ class Router:
             for k in range(self.grid.tracks):
                 for index, y in self.grid.met1.items():
                     node = ("l", k, self.grid.levels.index(y))
+                    if pin != self.clock and index in self.clock_tracks:
+                        continue
                     if node not in landed and not self.blocked[(node, ("m", k, index))] - {pin}:
                         targets.add(node)
             sources = tree | {node for node in targets if self.covered(pin, node)}
@@ -358,6 +364,11 @@ class Router:
                 raise RouteFailure(pin)
             self.take(pin, path, tree)
         landings = self.access(pin, tree)
+
+        # keep the clock's met1 tracks to the clock
+        if pin == self.clock:
+            self.clock_tracks = {index for index, _ in self.middle(landings)}
+            landings = [landing for landing in landings if landing[0] in self.clock_tracks]
         for index, node in self.middle(landings):
             key = (node, ("m", node[1], index))
             for shape in self.grid.edges[key][2]:
@@ -424,7 +435,7 @@ def net_order(placement, clock=None):
 
 def route(placement, clock=None):
     order = net_order(placement, clock)
-    base = Router(placement).prepare()
+    base = Router(placement, clock).prepare()
     first = None
     for _ in range(MAX_ATTEMPTS):
         try:
