@@ -96,6 +96,6 @@ def test_clock_terms_priced():
     columns = candidates(fold(cell))[0].columns
     plain = total(costs(columns, clock="X"))
     priced = total(costs(columns, clock="X", clock_model=FixedClock(2.0, 0.1)))
-    assert priced == pytest.approx(plain + 2.0 * 100 + 0.1 * 1000)
+    assert priced == pytest.approx(plain + 2.0 * WEIGHTS["clock_cap"] + 0.1 * WEIGHTS["clock_energy"])
     assert total(costs(columns, clock="X", clock_model=FixedClock(2.0, 0.1)),
                  {**WEIGHTS, "clock_cap": 0.0, "clock_energy": 0.0}) == pytest.approx(plain)
