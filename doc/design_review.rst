@@ -86,8 +86,8 @@ Findings of the design review
        the cut left a 0.48 um neck against 0.7 um. Every built cell now draws
        the uncut band, and the tap section of :doc:`template` gives the
        reasoning.
-     - In this part, signoff's abutment check on every pair of the seven
-       cells in every flip, signoff's drc check, and ``tests/test_edges.py``,
+     - Signoff's abutment check on every pair of the twelve row cells in
+       every flip, signoff's drc check, and ``tests/test_edges.py``,
        which holds each cell's 0.6 um side strips to the template's. The
        routed block is not built yet and comes with the scan-flop and block
        part.
@@ -100,8 +100,14 @@ Findings of the design review
      - gmin 1e-15 in margin benches and leakage runs. A margin bench fails if
        a figure moves more than 10% between gmin 1e-14 and 1e-15, and the
        hand calculation takes the lone device's off current from its own run.
-     - Not built yet. The ordering, folding and routing part (leakage runs of
-       the characteriser) and the margin-bench part.
+     - In the ordering, folding and routing part, the characteriser's
+       leakage runs set gmin to 1e-15 (``LEAKAGE_GMIN`` in
+       ``utfold/characterise.py``) and its arc runs keep the default.
+       ``tests/test_characterise.py`` checks the gmin of each deck, and
+       ``tests/test_characterise_runs.py`` holds the leakage of uf_inv_1 at
+       tt within 5% of lone off devices at gmin 1e-15. The margin benches,
+       their gmin test and the hand calculation are not built yet and wait
+       for the margin-bench part (``plan:bench:margins``).
    * - R4
      - serious
      - In uf_tspc_dffr_1 the series stacks pin the clocked columns, the wire
@@ -166,8 +172,8 @@ Findings of the design review
      - Fixed side edges in the template, a unit test on every cell's 0.6 um
        side strips, and a stated count of the junctions that CI laid. Every
        junction is laid at a release.
-     - In this part, the seven cells give 105 junctions, under the CI limit,
-       so signoff's abutment check lays all of them in CI.
+     - The twelve row cells built so far give 300 junctions, under the CI
+       limit, so signoff's abutment check lays all of them in CI.
        ``tests/test_edges.py`` holds every cell's side strips to the
        template's, and :doc:`signoff` states the count.
    * - m1
@@ -175,9 +181,10 @@ Findings of the design review
      - The met1 tracks nearest the rails are too close to them, so only 9 of
        the 11 tracks can carry wires.
      - The template and the density term count 9 tracks.
-     - In this part, the template table and ``tests/test_template.py``. The
-       density term is not built yet and comes with the ordering, folding and
-       routing part.
+     - The template table and ``tests/test_template.py`` hold the 9 tracks.
+       The density term of ``utfold/order.py`` adds 1,000 to the cost for
+       each net over the 9 usable tracks at one column boundary, and the
+       router places met1 on those 9 tracks only.
    * - m2
      - minor
      - In the pass-transistor XOR the inputs drive Y through pass devices, so
@@ -185,15 +192,27 @@ Findings of the design review
        timing is optimistic.
      - A and B are characterised with a flop's D pin on Y, and the Liberty
        file says so.
-     - Not built yet. The ordering, folding and routing part, with the D-pin
-       load of the flop from the TSPC flop part.
+     - In the ordering, folding and routing part, A and B of uf_xor2_1 are
+       characterised with a stand-in D-pin load on Y (the gates of a
+       0.42/0.5 um nfet and pfet, 1.455 fF at tt and 1.419 fF at ss), and
+       both Liberty files say so. ``tests/test_characterise.py`` checks that
+       only a cell with pass inputs gets the stand-in. It is listed in the
+       pending list as ``plan:xor-d-pin`` until the real D pin of the flop
+       from the TSPC flop part replaces it. Note that in the XOR topology
+       chosen (the XOR section of :doc:`cells`) the inputs drive only the
+       inner xnor node through pass devices, and an inverter drives Y.
    * - m3
      - minor
      - Constraints quantised to a 1 ps step can move by a step between runs,
        beyond the 0.5 ps that the rebuilt check allows.
      - Interpolated failure points, and a test that two runs give the same
        Liberty file.
-     - Not built yet. The TSPC flop part.
+     - Interpolated constraints wait for the TSPC flop part, which has the
+       first constraint tables. For the combinational cells of the ordering,
+       folding and routing part, ``tests/test_characterise_runs.py``
+       characterises uf_inv_1 twice, on 2 workers and on 1, and holds the
+       two Liberty files byte-identical. :doc:`characterise` says what keeps
+       two runs identical.
    * - m4
      - minor
      - With the nwell edge at its lowest, the N band holds only a narrow
@@ -609,8 +628,14 @@ tail. This too waits for the TSPC flop part.
 Coverage in CI
 --------------
 
-In this part, R2, R8, R9, m1, m4, T2 and T5 are covered by checks and unit
-tests that run in CI. R2 and R8 also have a block-level side, which waits for
-the scan-flop and block part. R1, R3 to R7, m2, m3, m5 to m7, S1 to S5, T1,
-T3 and T4 wait entirely for the later parts named in the tables, and those of
-the later reviews stand in the pending list under their keys.
+R2, R8, R9, m1, m4, T2 and T5 are covered by checks and unit tests that run
+in CI. R3, m2 and m3 are covered in part. The gmin of the characteriser's
+leakage runs (R3), the stand-in D-pin load for pass inputs (m2) and the
+identical Liberty of two runs of uf_inv_1 (m3) are checked by the
+characteriser tests, which ``make test`` runs in CI. The margin benches of
+R3, the real D pin of m2 and the interpolated constraints of m3 wait for
+later parts, and the stand-in is listed in the pending list as
+``plan:xor-d-pin``. R2 and R8 also have a block-level side, which waits for
+the scan-flop and block part. R1, R4 to R7, m5 to m7, S1 to S5, T1, T3 and T4
+wait entirely for the later parts named in the tables, and those of the later
+reviews stand in the pending list under their keys.
