@@ -6,7 +6,7 @@ XN1 x D x_down VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XN2 x_down RESET_B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XP3 x RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 XP4 y CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XN3 y x y_down VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.755 l=0.5
+XN3 y x y_down VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XN4 y_down CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XP5 qn y VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5
 XN5 qn CLK qn_down VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5

@@ -141,10 +141,14 @@ every run picks the same layout.
      - 5
      - diffusion areas of the nets listed as ``dynamic`` (a shared slot counts
        once)
-   * - clock_cap, clock_energy
-     - 0
-     - the spread of the clock net, in um; these weights are set with the
-       flop's per-unit capacitances
+   * - clock_cap
+     - 1,000
+     - the estimated clock-pin capacitance in fF, from ``utfold.clock``
+       (see :doc:`clock`)
+   * - clock_energy
+     - 10,000
+     - the estimated clock energy per cycle in pJ, the larger of activity 0
+       and activity 1, from ``utfold.clock``
 
 The least width is recorded as the floor: each gate net's columns plus one
 break for each diffusion run beyond the first that a band needs (networkx
@@ -184,7 +188,8 @@ a shape of another net comes within the layer's spacing (li1 0.17 um, met1
 met1 wire costs twice as much as li1 per um and each mcon as much as 8 um of
 li1, so met1 is used only where li1 can't complete a net. An edge that would
 leave an unrouted gate with no room for its poly contact is closed as well.
-The clock net goes first and then the others by falling span. A net connects
+The clock net goes first and then the others by falling span, and the clock
+pin's two met1 landing tracks are kept from every other pin. A net connects
 terminal by terminal to the nearest part of what it has already reached. When
 a net can't be completed it moves to the front and the cell is routed again,
 up to 12 times, and after that the next candidate order is tried. If none of
@@ -207,6 +212,5 @@ Limits of this release
 ----------------------
 
 A supply on a gate, or VGND in the P band (VPWR in the N band), is reported as
-unroutable. Two columns of one gate net are joined on li1, never by poly. The
-clock terms count only the clock's spread until the flop part fits their
-per-unit capacitances.
+unroutable. Two columns of one gate net are joined on li1, never by poly. A
+cell without a clock pin has no clock terms.

@@ -52,6 +52,15 @@ def test_data_high_toggles_nothing():
     assert clock.toggles(tspc(), case="data1") == {}
 
 
+@pytest.mark.parametrize("case", ["data0", "data1", "toggle"])
+def test_unreached_stack_node_never_toggles(case):
+    cell = read_cell("tspc_idle", CASES)
+    rates = clock.toggles(cell, case=case)
+    print(f"tspc_idle {case}: {rates}")
+    assert "s1" not in rates
+    assert rates == clock.toggles(tspc(), case=case)
+
+
 @pytest.mark.parametrize("glitch, rate", [
     (0.0, None), (clock.GLITCH_WEIGHT, clock.GLITCH_WEIGHT), (1.0, 1.0)])
 def test_glitch_of_last_stage_counts_by_weight(glitch, rate):

@@ -520,7 +520,10 @@ def events(cell, stimulus, case, warmup=WARMUP_CYCLES, observed=OBSERVED_CYCLES)
     """Unit-delay steps of every event: in each cycle the clock falls, the data takes its
     level for the cycle, and the clock rises."""
     held = dict(stimulus.held)
-    levels = {}
+
+    # a node that no path ever reaches holds no charge, so every node starts discharged
+    levels = {net: 0 for device in cell.devices
+              for net in (device.drain, device.gate, device.source)}
     previous = _data(case, 0)
     found = []
     for cycle in range(warmup + observed):

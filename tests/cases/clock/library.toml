@@ -19,3 +19,8 @@ function = { Y = "D" }
 kind = "logic"
 pins = { A = "input", Y = "output" }
 function = { Y = "A" }
+
+[cell.tspc_idle]
+kind = "logic"
+pins = { CLK = "clock", D = "input", SE = "input", SI = "input", Q = "output" }
+function = { Q = "D" }
