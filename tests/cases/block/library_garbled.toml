@@ -1,0 +1,2 @@
+[cell.uf_inv_1
+kind = "logic"
