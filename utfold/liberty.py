@@ -123,12 +123,42 @@ class Arc:
     output: str
     sense: str
     when: str | None
-    cell_rise: list
-    cell_fall: list
-    rise_transition: list
-    fall_transition: list
-    rise_energy: list
-    fall_energy: list
+    cell_rise: list | None
+    cell_fall: list | None
+    rise_transition: list | None
+    fall_transition: list | None
+    rise_energy: list | None
+    fall_energy: list | None
+    timing_type: str = "combinational"
+
+
+@dataclass
+class Constraint:
+    pin: str
+    related: str
+    kind: str
+    rise: list | None
+    fall: list | None
+
+
+@dataclass
+class PinPower:
+    pin: str
+    when: str | None
+    rise: list
+    fall: list
+
+
+@dataclass
+class Sequential:
+    state: str
+    next_state: str
+    clocked_on: str
+    clear: str | None
+    clock: str
+    constraints: list
+    pulse_widths: dict
+    pin_power: list
 
 
 @dataclass
@@ -140,6 +170,7 @@ class CellData:
     arcs: list
     leakage: list
     notes: list = field(default_factory=list)
+    sequential: Sequential | None = None
 
 
 @dataclass
@@ -225,21 +256,73 @@ def write_library(corner, slews, loads, cells, header, notes=()):
         "  default_leakage_power_density : 0;",
         f"  default_max_transition : {number(max(slews), UNITS['time'])};",
     ]
-    for template, kind in ((delay_template, "lu_table_template"),
-                           (energy_template, "power_lut_template")):
+    # power tables take input_transition_time, which OpenSTA needs to report power
+    for template, kind, slew in ((delay_template, "lu_table_template", "input_net_transition"),
+                                 (energy_template, "power_lut_template", "input_transition_time")):
         lines += [f"  {kind} ({template}) {{",
-                  "    variable_1 : input_net_transition;",
+                  f"    variable_1 : {slew};",
                   "    variable_2 : total_output_net_capacitance;",
                   f'    index_1 ("{index_1}");',
                   f'    index_2 ("{index_2}");',
                   "  }"]
+    templates = {"delay": delay_template, "energy": energy_template}
+    if any(cell.sequential for cell in cells):
+        templates["constraint"] = f"constraint_template_{len(slews)}"
+        templates["pin_energy"] = f"pin_energy_template_{len(slews)}"
+        for template, kind, variable in (
+                (templates["constraint"], "lu_table_template", "related_pin_transition"),
+                (templates["pin_energy"], "power_lut_template", "input_transition_time")):
+            lines += [f"  {kind} ({template}) {{",
+                      f"    variable_1 : {variable};",
+                      f'    index_1 ("{index_1}");',
+                      "  }"]
     for cell in cells:
-        lines += _cell(cell, loads, delay_template, energy_template)
+        lines += _cell(cell, loads, templates)
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def _cell(cell, loads, delay_template, energy_template):
+def _input_pin(cell, pin, rise, fall, templates):
+    sequential = cell.sequential
+    lines = [f"    pin ({pin}) {{",
+             "      direction : input;",
+             "      related_power_pin : VPWR;",
+             "      related_ground_pin : VGND;"]
+    if sequential and pin == sequential.clock:
+        lines.append("      clock : true;")
+    lines += [f"      capacitance : {number(max(rise, fall), UNITS['capacitance'])};",
+              f"      rise_capacitance : {number(rise, UNITS['capacitance'])};",
+              f"      fall_capacitance : {number(fall, UNITS['capacitance'])};"]
+    if not sequential:
+        return lines + ["    }"]
+    for (name, level), width in sorted(sequential.pulse_widths.items()):
+        if name == pin:
+            lines.append(f"      min_pulse_width_{level} : {number(width, UNITS['time'])};")
+    for constraint in sequential.constraints:
+        if constraint.pin != pin:
+            continue
+        lines += ["      timing () {",
+                  f'        related_pin : "{constraint.related}";',
+                  f"        timing_type : {constraint.kind};"]
+        for kind, values in (("rise_constraint", constraint.rise),
+                             ("fall_constraint", constraint.fall)):
+            if values is not None:
+                lines += _table(kind, templates["constraint"], [values], UNITS["time"], 8)
+        lines.append("      }")
+    for power in sequential.pin_power:
+        if power.pin != pin:
+            continue
+        lines.append("      internal_power () {")
+        if power.when:
+            lines.append(f'        when : "{power.when}";')
+        lines += _table("rise_power", templates["pin_energy"], [power.rise], UNITS["energy"], 8)
+        lines += _table("fall_power", templates["pin_energy"], [power.fall], UNITS["energy"], 8)
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def _cell(cell, loads, templates):
+    delay_template, energy_template = templates["delay"], templates["energy"]
     lines = [f"  cell ({cell.name}) {{"]
     for note in cell.notes:
         lines.append(f"    /* {note} */")
@@ -254,15 +337,16 @@ def _cell(cell, loads, delay_template, energy_template):
     for pin, kind, voltage in SUPPLY_PINS:
         lines += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind};",
                   f"      voltage_name : {voltage};", "    }"]
+    sequential = cell.sequential
+    if sequential:
+        lines += [f"    ff ({sequential.state}, {sequential.state}N) {{",
+                  f'      next_state : "{sequential.next_state}";',
+                  f'      clocked_on : "{sequential.clocked_on}";']
+        if sequential.clear:
+            lines.append(f'      clear : "{sequential.clear}";')
+        lines.append("    }")
     for pin, (rise, fall) in cell.inputs.items():
-        lines += [f"    pin ({pin}) {{",
-                  "      direction : input;",
-                  "      related_power_pin : VPWR;",
-                  "      related_ground_pin : VGND;",
-                  f"      capacitance : {number(max(rise, fall), UNITS['capacitance'])};",
-                  f"      rise_capacitance : {number(rise, UNITS['capacitance'])};",
-                  f"      fall_capacitance : {number(fall, UNITS['capacitance'])};",
-                  "    }"]
+        lines += _input_pin(cell, pin, rise, fall, templates)
     for pin, function in cell.outputs.items():
         arcs = [arc for arc in cell.arcs if arc.output == pin]
         lines += [f"    pin ({pin}) {{",
@@ -276,19 +360,21 @@ def _cell(cell, loads, delay_template, energy_template):
             lines += ["      timing () {",
                       f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {arc.timing_type};"]
             if arc.when:
                 lines.append(f'        when : "{arc.when}";')
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table(kind, delay_template, getattr(arc, kind), UNITS["time"], 8)
+                if getattr(arc, kind) is not None:
+                    lines += _table(kind, delay_template, getattr(arc, kind), UNITS["time"], 8)
             lines.append("      }")
         for arc in arcs:
             lines += ["      internal_power () {",
                       f'        related_pin : "{arc.related}";']
             if arc.when:
                 lines.append(f'        when : "{arc.when}";')
-            lines += _table("rise_power", energy_template, arc.rise_energy, UNITS["energy"], 8)
-            lines += _table("fall_power", energy_template, arc.fall_energy, UNITS["energy"], 8)
+            for kind, values in (("rise_power", arc.rise_energy), ("fall_power", arc.fall_energy)):
+                if values is not None:
+                    lines += _table(kind, energy_template, values, UNITS["energy"], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
