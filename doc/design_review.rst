@@ -66,10 +66,16 @@ Findings of the design review
        on its Q, so reset gives 0...01. It stays inverted after the set flops
        exist, because no set flop has an enable (T1). The enable joins the
        block with uf_tspc_sedffr_1 (S5).
-     - Not built yet. The scan-flop and block part, whose testbench compares
-       the first 1,000 outputs after reset and the period of 131,071 with a
-       Python model. The enable and the seeded bit on uf_tspc_sedffr_1 wait
-       for the core-cell part (``review:S5`` and ``review:T1``).
+     - ``block/lfsr.py`` writes ``block/prbs17.v`` with bit 0 stored
+       inverted (an inverter on its D, its SI and its Q), and
+       ``tests/test_block.py`` runs the Icarus testbench on the cells'
+       Verilog models: the first 1,000 outputs after reset and the period of
+       131,071 against the Python model in ``block/model.py``, a scan shift,
+       and a copy with an all-zero seed, which must fail. Until
+       uf_tspc_sdffr_1 has a Verilog model the testbench uses a behavioural
+       stand-in for it and says so. The enable and the seeded bit on
+       uf_tspc_sedffr_1 wait for the core-cell part (``review:S5`` and
+       ``review:T1``).
    * - R2
      - serious
      - hvntm drawn around each N+ diffusion leaves gaps narrower than
@@ -162,8 +168,10 @@ Findings of the design review
        (26.40 um) fits the 26.88 um clear between two taps.
      - In this part, ``tests/test_width.py`` builds a test cell one column
        under the limit and expects a cell one column over it to fail with an
-       error that names the cell. The tap script is not built yet and comes
-       with the scan-flop and block part (``review:T3``).
+       error that names the cell. ``tests/test_taps.py`` runs the platform's
+       tap script (``block/platform/utfold/tapcell.tcl``) in OpenROAD and
+       holds its columns to 27.84 um and lined up in every row (T3). The block
+       itself waits for uf_tspc_sdffr_1 (``utfold:routed``).
    * - R9
      - serious
      - signoff lays at most 500 abutment junctions in CI, and N row cells give
@@ -582,7 +590,13 @@ repeated here. The review rated T2 minor.
      - The block platform places taps with its own script, in columns
        27.84 um apart in every row, the first and last included, lined up
        from row to row.
-     - Not built yet. The scan-flop and block part, ``review:T3``.
+     - ``block/platform/utfold/tapcell.tcl``, run by the flow in place of
+       ``tapcell``. ``tests/test_taps.py`` places it in OpenROAD on
+       floorplans of three rows and more: every row, the first and last
+       included, has its taps 27.84 um apart in the same columns, no site is
+       more than 13.44 um from a tap's edge, a floorplan narrower than one
+       spacing still gets a tap in every row, and a missing tap cell or site
+       fails with a message.
    * - T4
      - A node that drives a precharged stage has an allowed droop of about
        zero at the leaky corners. At fs, 3.6 V, 100 C the precharged node of
