@@ -71,3 +71,29 @@ def test_unroutable_net_named():
     placement = place(cell, candidates(fold(cell))[0])
     with pytest.raises(UtfoldError, match="net VGND can't be routed"):
         route(placement)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("gap, filled", [(169, True), (170, False), (0, False)])
+def test_notch_fill_at_the_spacing(gap, filled, reverse):
+    from utfold.geometry import Rect
+    from utfold.route import _notch_fill
+    low = Rect("li1", 0, 0, 170, 400, "a")
+    high = Rect("li1", 0, 400 + gap, 170, 800, "a")
+    pair = (high, low) if reverse else (low, high)
+    fill = _notch_fill(*pair)
+    if filled:
+        assert (fill.x0, fill.y0, fill.x1, fill.y1) == (0, 400, 170, 400 + gap)
+    else:
+        assert fill is None
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_diagonal_notch_fill_joins_both(reverse):
+    from utfold.geometry import Rect
+    from utfold.route import _notch_fill
+    first = Rect("li1", 0, 0, 170, 170, "a")
+    second = Rect("li1", 250, 250, 420, 420, "a")
+    fill = _notch_fill(*((second, first) if reverse else (first, second)))
+    for shape in (first, second):
+        assert fill.x0 < shape.x1 and fill.x1 > shape.x0 and fill.y0 < shape.y1 and fill.y1 > shape.y0

@@ -24,6 +24,9 @@ COST = {"li1_vertical": 1.0, "li1_horizontal": 1.5, "met1": 2.0, "via": 8.0}
 # net orders tried before the cell is given up on
 MAX_ATTEMPTS = 12
 
+# rounds of notch fills in one cell before it is given up on
+MAX_FILLS = 20
+
 
 class RouteFailure(Exception):
     def __init__(self, net):
@@ -128,6 +131,35 @@ class Grid:
                 for key, shape in self.near.get((rect.layer, k), ()):
                     found.setdefault(key, []).append(shape)
         return found
+
+
+def _covers(outer, inner):
+    return (outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and outer.x1 >= inner.x1
+            and outer.y1 >= inner.y1)
+
+
+def _notch_fill(first, second):
+    """The shape that closes a gap under the spacing rule between two shapes of one net,
+    or None where they touch or stand far enough apart."""
+    space = SPACING[first.layer]
+    dx = max(second.x0 - first.x1, first.x0 - second.x1, 0)
+    dy = max(second.y0 - first.y1, first.y0 - second.y1, 0)
+    if (dx == 0 and dy == 0) or dx * dx + dy * dy >= space * space:
+        return None
+    if dx == 0:
+        x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
+        y0, y1 = min(first.y1, second.y1), max(first.y0, second.y0)
+    elif dy == 0:
+        y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
+        x0, x1 = min(first.x1, second.x1), max(first.x0, second.x0)
+    else:
+
+        # a diagonal gap: fill between the facing corners, overlapping both shapes
+        left, right = sorted((first, second), key=lambda shape: shape.x0)
+        low, high = sorted((first, second), key=lambda shape: shape.y0)
+        x0, x1 = max(left.x1 - space, left.x0), min(right.x0 + space, right.x1)
+        y0, y1 = max(low.y1 - space, low.y0), min(high.y0 + space, high.y1)
+    return Rect(first.layer, x0, y0, x1, y1, first.net)
 
 
 def _too_close(first, second):
@@ -417,7 +449,39 @@ class Router:
         missing = [index for index in self.owner if index not in self.routing.gate_rows]
         if missing:
             raise RouteFailure(self.owner[missing[0]])
+        self.close_notches()
         return self.routing
+
+    def close_notches(self):
+        """Fill the gaps narrower than the spacing rule between two shapes of one net, which
+        the decks count as a notch, and fail where a fill would come too close to another net."""
+        done = set()
+        for _ in range(MAX_FILLS):
+            fills = []
+            for layer in ("li1", "met1"):
+                groups = {}
+                for shape in self.placed:
+                    if shape.layer == layer and shape.net is not None:
+                        groups.setdefault(shape.net, []).append(shape)
+                for group in groups.values():
+                    for index, first in enumerate(group):
+                        for second in group[index + 1:]:
+                            if (first, second) in done:
+                                continue
+                            done.add((first, second))
+                            fill = _notch_fill(first, second)
+                            if fill is None or any(_covers(shape, fill) for shape in group):
+                                continue
+                            if fill not in fills:
+                                fills.append(fill)
+            if not fills:
+                return
+            for fill in fills:
+                for other in self.placed:
+                    if other.net != fill.net and _too_close(fill, other):
+                        raise RouteFailure(fill.net)
+                self.commit(fill)
+        raise RouteFailure(self.placed[-1].net)
 
 
 def net_order(placement, clock=None):
