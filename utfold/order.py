@@ -12,6 +12,9 @@ from .netlist import SUPPLIES, UtfoldError
 MAX_STEPS = 60000
 MAX_CANDIDATES = 400
 MAX_DIVES = 400
+
+# orders whose rank by the whole cost, clock terms included, is exact
+EXACT = 40
 SEED = 1
 
 # cost of one unit of each term: a site, a net, a um, a diffusion area, a fF and a pJ
@@ -341,9 +344,25 @@ def candidates(fingers, dynamic=(), clock=None, weights=WEIGHTS, steps=MAX_STEPS
         raise UtfoldError("no column order found within the search's step count")
     orders = []
     for columns in search.found:
-        terms = costs(columns, dynamic, clock, clock_model)
+        terms = costs(columns, dynamic, clock)
         orders.append(Order(columns, total(terms, weights), floor, terms))
-    return sorted(orders, key=lambda order: (order.cost, order.key))
+    orders.sort(key=lambda order: (order.cost, order.key))
+    if clock_model is None:
+        return orders
+
+    # price the clock of the cheapest orders until no other can enter the first EXACT,
+    # because the clock terms only add to the cost
+    priced = []
+    rest = []
+    for order in orders:
+        ranked = sorted(item.cost for item in priced)
+        if len(ranked) >= EXACT and order.cost >= ranked[EXACT - 1]:
+            rest.append(order)
+            continue
+        order.terms.update(clock_model.terms(order.columns))
+        order.cost = total(order.terms, weights)
+        priced.append(order)
+    return sorted(priced, key=lambda order: (order.cost, order.key)) + rest
 
 
 def order(fingers, **options):
