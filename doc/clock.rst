@@ -133,7 +133,9 @@ The clock bench
 
 ``benches/clock.sp`` is a plain ngspice deck that ``signoff`` runs at every
 corner on the extracted netlist. It instantiates three copies of
-uf_tspc_dffr_1, each with its own supply and clock source.
+uf_tspc_dffr_1 and three of uf_tspc_sdffr_1, each with its own supply and
+clock source. SE and SI of the scan flop are held low (tied to VGND), so it
+captures D through its mux and the mux output follows D.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +161,11 @@ uf_tspc_dffr_1, each with its own supply and clock source.
      - one
 
 The deck checks Q of each copy at 108 ns and 128 ns. It prints
-``uf_tspc_dffr_1_clock_state_errors`` and prints the figures below only when
-that count is 0, so a copy that stored the wrong level fails every row of the
-bench as not measured.
+``uf_tspc_dffr_1_clock_state_errors`` and ``uf_tspc_sdffr_1_clock_state_errors``
+and prints the figures of a flop only when its count is 0, so a copy that
+stored the wrong level fails every row of that flop as not measured. The
+figures of uf_tspc_dffr_1 are listed below, and uf_tspc_sdffr_1 prints the
+same set under its own name.
 
 .. list-table::
    :header-rows: 1
@@ -196,13 +200,13 @@ bench as not measured.
      - clock energy per cycle at activity 1
 
 To run the bench on a layout of your own, write a configuration that lists
-the flop and uf_tap_1 as cells with their layout and schematic, the corners of
-``signoff/utfold.limits.toml`` and the bench, and run::
+both flops and uf_tap_1 as cells with their layout and schematic, the corners
+of ``signoff/utfold.limits.toml`` and the bench, and run::
 
     signoff sim CONFIG clock
 
-``tests/test_clock_bench.py`` runs the bench in this way on a fresh build and
-compares each kind of figure with a second source.
+``tests/test_clock_bench.py`` runs the bench in this way on a fresh build of
+both flops and compares each kind of figure of each flop with a second source.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +218,7 @@ compares each kind of figure with a second source.
    * - clock-pin capacitance, D held at 0 and at 1
      - ``measure_extracted`` in ``utfold/clock.py``, a separate deck on the
        same netlist at a 10 ns period
-     - 3%, below the 10% between the two data levels
+     - 3%, below the 7 to 10% between the two data levels
    * - clock-pin capacitance, activity 0
      - the estimate of ``utfold.clock`` from the routed layout
      - a factor of 1.5
@@ -325,6 +329,103 @@ pin capacitance costs about nine times as much as the energy it adds per
 cycle, so the ordering gives up internal energy at activity 1 for a smaller
 pin. The estimate shows the same trade.
 
+Results for uf_tspc_sdffr_1
+---------------------------
+
+The scan flop was measured in the same way, with SE and SI held low. The
+clean and patched layouts come from commit 90dfba3 with the uncommitted
+working copy of 2026-12-20 at 01:14 UTC (changes to ``utfold/netlist.py``,
+``utfold/characterise.py`` and ``cells/library.toml`` among others) and the
+bench above. Each was built with ``python -m utfold build uf_tspc_dffr_1
+uf_tspc_sdffr_1 uf_tap_1 --cells-dir scratch_cells --out build`` in its own
+copy of the project, with the scan flop's library entry added to the copy's
+``library.toml``, and run with ``signoff sim sim.toml clock`` in each copy on
+2026-12-20 at 01:15 UTC (signoff 1.6c). The same runs gave every
+uf_tspc_dffr_1 figure of the previous section to the digits shown there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - clean tt
+     - patched tt
+     - clean ss
+     - patched ss
+   * - width (um)
+     - 17.76
+     - 17.76
+     - 17.76
+     - 17.76
+   * - clock pin, D held at 0 (fF)
+     - 3.459
+     - 3.459
+     - 3.409
+     - 3.409
+   * - clock pin, D held at 1 (fF)
+     - 3.208
+     - 3.208
+     - 3.159
+     - 3.159
+   * - clock pin, activity 0 (fF)
+     - 3.459
+     - 3.459
+     - 3.409
+     - 3.409
+   * - clock pin, activity 1 (fF)
+     - 3.364
+     - 3.364
+     - 3.310
+     - 3.310
+   * - internal energy, activity 0 (pJ)
+     - 0.1044
+     - 0.1044
+     - 0.0867
+     - 0.0867
+   * - pin's C times VDD squared, activity 0 (pJ)
+     - 0.0377
+     - 0.0377
+     - 0.0307
+     - 0.0307
+   * - clock energy, activity 0 (pJ)
+     - 0.1421
+     - 0.1421
+     - 0.1174
+     - 0.1174
+   * - internal energy, activity 1 (pJ)
+     - 0.2408
+     - 0.2408
+     - 0.1999
+     - 0.1999
+   * - pin's C times VDD squared, activity 1 (pJ)
+     - 0.0366
+     - 0.0366
+     - 0.0298
+     - 0.0298
+   * - clock energy, activity 1 (pJ)
+     - 0.2775
+     - 0.2775
+     - 0.2297
+     - 0.2297
+
+The patched build writes the same GDS as the clean one, byte for byte, so
+the two columns differ only in the last digit that the bench prints. The
+clock-pin capacitance of the clean layout differs by 0.050 fF between tt and
+ss at activity 0 and by 0.054 fF at activity 1, and the patched layout adds
+nothing. The scan flop is therefore a listed miss of the planted fault.
+
+The cause is in the ordering, not in the bench. Without the clock terms, the
+cheapest of the 766 candidate orders is already the one with the smallest
+clock-pin estimate (3.51 fF). The next order, 2.9 cost units behind, would
+estimate 3.83 fF, but nothing moves the search onto it when the clock weights
+are zero. These figures come from ``candidates`` in ``utfold/order.py`` run on
+the clean copy at both sets of weights (2026-12-20, 01:18 UTC).
+
+As for uf_tspc_dffr_1, with D held at 1 the precharged node Y never
+discharges, so the activity-0 energy is the one with D held at 0. The mux
+switches only when D changes, which puts the activity-1 internal energy at
+0.2408 pJ against 0.1400 pJ for uf_tspc_dffr_1 at tt.
+
 Planted fault
 -------------
 
@@ -336,3 +437,11 @@ must fail. With rows of 3.801 fF (activity 0) and 3.669 fF (activity 1), a
 ``signoff run CONFIG --only spec,faults`` on a scratch configuration with
 these two rows and one fault entry for each caught the fault on both rows at
 both corners (2026-12-20, 00:19 UTC).
+
+The fault is not caught on uf_tspc_sdffr_1. With rows of 3.528 fF
+(activity 0) and 3.432 fF (activity 1), the recorded clean figures at tt
+plus 2%, ``signoff run fault.toml --only spec,faults`` on a scratch
+configuration with these two rows and one fault entry for each passed both
+rows and failed both fault entries, because no item went from pass to fail
+(2026-12-20, 01:17 UTC). The clock cost must be improved until the patched
+scan flop rises by more than the spread between corners.

@@ -21,7 +21,7 @@ def test_built_cells_meet_area_rows(layouts, tmp_path):
     for name in CELLS:
         write_lef(layouts[name], read_cell(name), tmp_path / f"{name}.lef", "test")
     results = check_areas(LIMITS, tmp_path, CELLS)
-    assert [row for row, *_ in results] == ["inv_1_area", "xor2_1_area"]
+    assert [row for row, *_ in results] == ["inv_1_area", "xor2_1_area", "tspc_dffr_1_area", "tspc_sdffr_1_area"]
     for row, cell, area, limit, met in results:
         print(f"{row}: {cell} {area} um2, at most {limit}")
         assert met

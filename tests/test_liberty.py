@@ -112,3 +112,34 @@ def test_side_states_and_constants():
     assert str(find(tie_cell, "pin", "HI")["function"]).strip('"') == "1"
     assert str(find(tie_cell, "pin", "LO")["function"]).strip('"') == "0"
     assert not find(tie_cell, "pin", "HI").get_groups("timing")
+
+
+def test_flop_groups():
+    from utfold.liberty import Constraint, PinPower, Sequential
+
+    sequential = Sequential("IQ", "D", "CLK", "!RESET_B", "CLK",
+                            [Constraint("D", "CLK", "setup_rising", [5e-11, 6e-11], [3e-10, 4e-10]),
+                             Constraint("RESET_B", "CLK", "recovery_rising", [4e-11, 5e-11], None)],
+                            {("CLK", "high"): 1.9e-10, ("RESET_B", "low"): 2.3e-10},
+                            [PinPower("CLK", "!D", [4e-14, 4e-14], [5e-14, 5e-14])])
+    clear = Arc("RESET_B", "Q", "positive_unate", None, None, table(3e-10), None, table(2e-10),
+                None, table(2e-13), "clear")
+    flop = CellData("flop", "37.1184", {"CLK": (3.7e-15, 3.7e-15), "D": (2.7e-15, 2.7e-15),
+                                        "RESET_B": (6e-15, 6e-15)},
+                    {"Q": "IQ"}, [clear], [("!CLK", 3e-11), ("CLK", -1e-12)], [], sequential)
+    cell = find(library([flop]), "cell", "flop")
+    ff = cell.get_groups("ff")[0]
+    print(ff)
+    assert [str(arg) for arg in ff.args] == ["IQ", "IQN"]
+    assert str(ff["clear"]).strip('"') == "!RESET_B"
+    clock = find(cell, "pin", "CLK")
+    assert str(clock["clock"]) == "true" and float(clock["min_pulse_width_high"]) == pytest.approx(0.19)
+    power = clock.get_groups("internal_power")[0]
+    assert str(power["when"]).strip('"') == "!D"
+    setup = find(cell, "pin", "D").get_groups("timing")[0]
+    assert str(setup["timing_type"]) == "setup_rising"
+    assert setup.get_group("fall_constraint").get_array("values")[0][1] == pytest.approx(0.4)
+    recovery = find(cell, "pin", "RESET_B").get_groups("timing")[0]
+    assert not recovery.get_groups("fall_constraint")
+    timing = find(cell, "pin", "Q").get_groups("timing")[0]
+    assert str(timing["timing_type"]) == "clear" and not timing.get_groups("cell_rise")

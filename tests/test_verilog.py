@@ -106,3 +106,83 @@ def test_icarus_reads_the_model(tmp_path):
     result = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "model.vvp"), str(path)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+# flops
+
+def flop_library(tmp_path):
+    from utfold.liberty import Constraint, PinPower, Sequential
+
+    def row(value):
+        return [value / 2, value, 2 * value]
+
+    sequential = Sequential("IQ", "D", "CLK", "!RESET_B", "CLK",
+                            [Constraint("D", "CLK", "setup_rising", row(50e-12), row(350e-12)),
+                             Constraint("D", "CLK", "hold_rising", row(80e-12), row(-150e-12)),
+                             Constraint("RESET_B", "CLK", "recovery_rising", row(45e-12), None),
+                             Constraint("RESET_B", "CLK", "removal_rising", row(11e-12), None)],
+                            {("CLK", "high"): 190e-12, ("CLK", "low"): 160e-12,
+                             ("RESET_B", "low"): 230e-12},
+                            [PinPower("CLK", "!D", row(4e-14), row(5e-14))])
+    arcs = [Arc("CLK", "Q", "non_unate", None, table(380e-12), table(460e-12), table(200e-12),
+                table(170e-12), table(5e-14), table(9e-14), "rising_edge"),
+            Arc("RESET_B", "Q", "positive_unate", None, None, table(330e-12), None, table(190e-12),
+                None, table(2e-13), "clear")]
+    flop = CellData("uf_tspc_dffr_1", "37.1184",
+                    {"CLK": (3.7e-15, 3.7e-15), "D": (2.7e-15, 2.7e-15), "RESET_B": (6e-15, 6.4e-15)},
+                    {"Q": "IQ"}, arcs, [("!CLK", 3e-11), ("CLK", 2e-11)], [], sequential)
+    return write(tmp_path, [flop])
+
+
+def test_flop_model_without_timing():
+    text = model(read_cell("uf_tspc_dffr_1", ROOT / "cells"), "python -m utfold build")
+    print(text)
+    assert ("  reg IQ;\n  always @(posedge CLK or negedge RESET_B)\n"
+            "    if (~RESET_B) IQ <= 1'b0;\n    else IQ <= D;\n  assign Q = IQ;\n") in text
+
+
+def test_flop_specify_block(tmp_path):
+    lib = flop_library(tmp_path)
+    out = tmp_path / "verilog"
+    assert main(["--liberty", str(lib), "--out", str(out), "--cells-dir", str(ROOT / "cells")]) == 0
+    text = (out / "uf_tspc_dffr_1.v").read_text()
+    print(text)
+    assert ("  specify\n"
+            "    (posedge CLK => (Q +: D)) = (0.380, 0.460);\n"
+            "    (negedge RESET_B => (Q : 1'b0)) = 0.330;\n"
+            "    $setuphold(posedge CLK, posedge D, 0.050, 0.080);\n"
+            "    $setuphold(posedge CLK, negedge D, 0.350, -0.150);\n"
+            "    $recrem(posedge RESET_B, posedge CLK, 0.045, 0.011);\n"
+            "    $width(posedge CLK, 0.190);\n"
+            "    $width(negedge CLK, 0.160);\n"
+            "    $width(negedge RESET_B, 0.230);\n"
+            "  endspecify\n") in text
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    result = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "flop.vvp"),
+                             str(out / "uf_tspc_dffr_1.v")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+def test_flop_model_simulates(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    path = tmp_path / "flop.v"
+    path.write_text(model(read_cell("uf_tspc_dffr_1", ROOT / "cells"), "test"))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""module bench;
+  reg CLK = 0, D = 1, RESET_B = 1;
+  wire Q;
+  uf_tspc_dffr_1 dut (CLK, D, RESET_B, Q);
+  initial begin
+    #1 CLK = 1; #1 $display("captured %b", Q);
+    RESET_B = 0; #1 $display("cleared %b", Q);
+    RESET_B = 1; #1 $display("released %b", Q);
+    CLK = 0; #1 CLK = 1; #1 $display("recaptured %b", Q);
+  end
+endmodule
+""")
+    compiled = subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(path), str(bench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    print(run.stdout)
+    assert run.stdout.split("\n")[:4] == ["captured 1", "cleared 0", "released 0", "recaptured 1"]

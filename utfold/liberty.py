@@ -104,6 +104,15 @@ def condition(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
+def sdf_condition(when):
+    """An SDF condition for a when of pin levels: !SE&SI gives SE == 1'b0 && SI == 1'b1."""
+    terms = []
+    for term in when.split("&"):
+        pin = term.strip().lstrip("!")
+        terms.append(f"{pin} == 1'b{0 if term.strip().startswith('!') else 1}")
+    return " && ".join(terms)
+
+
 def greatest(values):
     """The largest of the values, the first of equal ones."""
     best = None
@@ -139,6 +148,7 @@ class Constraint:
     kind: str
     rise: list | None
     fall: list | None
+    when: str | None = None
 
 
 @dataclass
@@ -304,6 +314,9 @@ def _input_pin(cell, pin, rise, fall, templates):
         lines += ["      timing () {",
                   f'        related_pin : "{constraint.related}";',
                   f"        timing_type : {constraint.kind};"]
+        if constraint.when:
+            lines += [f'        when : "{constraint.when}";',
+                      f'        sdf_cond : "{sdf_condition(constraint.when)}";']
         for kind, values in (("rise_constraint", constraint.rise),
                              ("fall_constraint", constraint.fall)):
             if values is not None:

@@ -2,7 +2,7 @@
 
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
@@ -17,6 +17,8 @@ MAX_DEVICES = 40
 SUPPLIES = {"VGND", "VPWR", "VNB", "VPB"}
 BODY = {template.NFET: "VNB", template.PFET: "VPB"}
 KINDS = {"logic", "tie", "tap", "fill"}
+FF_KEYS = ("state", "next_state", "clocked_on", "clear", "preset")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 @dataclass(frozen=True)
@@ -45,6 +47,7 @@ class Cell:
     function: dict
     sites: int = 0
     dynamic: tuple = ()
+    ff: dict = field(default_factory=dict)
 
     @property
     def signal_pins(self):
@@ -258,4 +261,55 @@ def read_cell(name, cells_dir="cells"):
     for net in dynamic:
         if net not in nets:
             raise UtfoldError(f"{name}: dynamic node {net} is on no device's diffusion")
-    return Cell(name, ports, devices, kind, pins, entry.get("function", {}), sites, dynamic)
+    ff = read_ff(name, entry, pins)
+    return Cell(name, ports, devices, kind, pins, entry.get("function", {}), sites, dynamic, ff)
+
+
+def _names(text, where):
+    if not isinstance(text, str) or not text.strip():
+        raise UtfoldError(f"{where} must be a non-empty expression")
+    return set(NAME.findall(text))
+
+
+def read_ff(name, entry, pins):
+    """The ff table of a library entry, checked against the pins and the functions."""
+    ff = entry.get("ff", {})
+    if not isinstance(ff, dict):
+        raise UtfoldError(f"{name}: ff must be a table in library.toml")
+    inputs = {pin for pin, role in pins.items() if role in ("input", "clock")}
+    for key in ff:
+        if key not in FF_KEYS:
+            raise UtfoldError(f"{name}: unknown ff key {key}")
+    if ff:
+        for key in ("state", "next_state", "clocked_on"):
+            if key not in ff:
+                raise UtfoldError(f"{name}: ff has no {key}")
+        state = ff["state"]
+        if not isinstance(state, str) or not NAME.fullmatch(state):
+            raise UtfoldError(f"{name}: ff state must be a name")
+        if state in pins:
+            raise UtfoldError(f"{name}: ff state {state} is also a pin")
+
+        # next_state may read the state itself, as an enable flop does
+        for key in ("next_state", "clocked_on", "clear", "preset"):
+            if key not in ff:
+                continue
+            allowed = inputs | {state} if key == "next_state" else inputs
+            for word in sorted(_names(ff[key], f"{name}: ff {key}")):
+                if word not in allowed:
+                    raise UtfoldError(f"{name}: ff {key} '{ff[key]}' names {word}, "
+                                      f"which is no input pin")
+        clock = next((pin for pin, role in pins.items() if role == "clock"), None)
+        if clock is None or _names(ff["clocked_on"], name) != {clock}:
+            raise UtfoldError(f"{name}: ff clocked_on '{ff['clocked_on']}' must name the "
+                              f"clock pin and nothing else")
+
+    # a function may read the inputs and the ff's state
+    known = inputs | ({ff["state"]} if ff else set())
+    for output, text in entry.get("function", {}).items():
+        for word in sorted(_names(text, f"{name}: function of {output}")):
+            if word not in known:
+                defined = f", and the ff defines only {ff['state']}" if ff else ""
+                raise UtfoldError(f"{name}: function of {output} names {word}, which is no "
+                                  f"input pin{defined}")
+    return ff

@@ -26,6 +26,37 @@ def expression(function, inputs):
     return " ".join(out).replace("~ ", "~").replace("( ", "(").replace(" )", ")")
 
 
+def _edge(text, where):
+    """A pin or its complement as an event and the level that asserts it: !RESET_B is negedge."""
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", text)
+    if not match:
+        raise ValueError(f"{where} '{text}' must be one pin or its complement")
+    low, pin = match.groups()
+    return ("negedge" if low else "posedge"), pin, (f"~{pin}" if low else pin)
+
+
+def flop(cell):
+    """Lines of a flop's state register: an always block on the clock and the asynchronous pins."""
+    ff = cell.ff
+    state = ff["state"]
+    inputs = [port for port in cell.ports if cell.pins.get(port) in ("input", "clock")]
+    clock_edge, clock, _ = _edge(ff["clocked_on"], f"{cell.name}: clocked_on")
+    events = [f"{clock_edge} {clock}"]
+    branches = []
+    for key, value in (("clear", "1'b0"), ("preset", "1'b1")):
+        if key in ff:
+            edge, pin, asserted = _edge(ff[key], f"{cell.name}: {key}")
+            events.append(f"{edge} {pin}")
+            branches.append((asserted, value))
+    lines = [f"  reg {state};", f"  always @({' or '.join(events)})"]
+    for index, (asserted, value) in enumerate(branches):
+        keyword = "if" if index == 0 else "else if"
+        lines.append(f"    {keyword} ({asserted}) {state} <= {value};")
+    next_state = expression(ff["next_state"], inputs + [state])
+    lines.append(f"    {'else ' if branches else ''}{state} <= {next_state};")
+    return lines
+
+
 def model(cell, command):
     ports = [port for port in cell.ports if port not in SUPPLIES]
     inputs = [port for port in ports if cell.pins.get(port) in ("input", "clock")]
@@ -35,8 +66,12 @@ def model(cell, command):
     for port in ports:
         direction = "input" if port in inputs else "output"
         lines.append(f"  {direction} {port};")
+    known = list(inputs)
+    if cell.ff:
+        lines += flop(cell)
+        known.append(cell.ff["state"])
     for output, function in cell.function.items():
-        lines.append(f"  assign {output} = {expression(function, inputs)};")
+        lines.append(f"  assign {output} = {expression(function, known)};")
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
@@ -66,8 +101,24 @@ def centre(table):
     return float(table[rows // 2, columns // 2])
 
 
-def read_delays(path):
-    """{cell: {(input, output): (rise ns, fall ns)}}, the slowest timing group at the table centre."""
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
+          "removal_rising": "removal"}
+
+
+def _values(group, kind, path, cell, what):
+    tables = group.get_groups(kind)
+    if len(tables) > 1:
+        raise ValueError(f"{path}: {cell} {what} has {len(tables)} {kind} tables")
+    return centre(tables[0].get_array("values")) if tables else None
+
+
+def read_timing(path):
+    """Delays and timing checks of each cell, from the centre of each table, in ns.
+
+    Delays are {(input, output): (rise, fall)}, the slowest timing group of each arc, with None
+    for an edge that has no table. Checks are {(kind, pin, edge): value} for setup, hold,
+    recovery and removal against the clock, and {("width", pin, level): value} for pulse widths.
+    """
     # liberty-parser loads sympy, which would slow every utfold build, so it is imported here
     from liberty.parser import parse_liberty
 
@@ -79,34 +130,103 @@ def read_delays(path):
     except Exception as error:
         raise ValueError(f"{path}: can't read the Liberty file ({error})") from None
     unit = _time_unit(library, path)
-    delays = {}
+    delays, checks = {}, {}
     for group in library.get_groups("cell"):
         cell = str(group.args[0]).strip('"')
-        found = {}
+        found, constraints = {}, {}
         for pin in group.get_groups("pin"):
-            output = str(pin.args[0]).strip('"')
+            name = str(pin.args[0]).strip('"')
+            for level in ("high", "low"):
+                width = pin.get(f"min_pulse_width_{level}")
+                if width is not None:
+                    constraints[("width", name, level)] = float(width) * unit
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
-                edges = []
-                for kind in ("cell_rise", "cell_fall"):
-                    tables = timing.get_groups(kind)
-                    if len(tables) != 1:
-                        raise ValueError(f"{path}: {cell} {related} to {output} has "
-                                         f"{len(tables)} {kind} tables")
-                    edges.append(centre(tables[0].get_array("values")) * unit)
-                found.setdefault((related, output), []).append(edges)
+                kind = str(timing.get("timing_type", "combinational")).strip('"')
+                what = f"{related} to {name}"
+                if kind in CHECKS:
+                    for edge in ("rise", "fall"):
+                        value = _values(timing, f"{edge}_constraint", path, cell, what)
+                        if value is None:
+                            continue
+
+                        # groups under several whens give one check, the strictest of them
+                        key = (CHECKS[kind], name, edge)
+                        earlier = [constraints[key]] if key in constraints else []
+                        constraints[key] = greatest(earlier + [value * unit])
+                    continue
+                edges = [_values(timing, table, path, cell, what)
+                         for table in ("cell_rise", "cell_fall")]
+                if edges == [None, None] or (kind == "combinational" and None in edges):
+                    raise ValueError(f"{path}: {cell} {what} has no cell_rise and cell_fall "
+                                     f"tables")
+                found.setdefault((related, name), []).append(
+                    [None if edge is None else edge * unit for edge in edges])
         if found:
-            delays[cell] = {arc: (greatest(edge[0] for edge in groups),
-                                  greatest(edge[1] for edge in groups))
+            delays[cell] = {arc: tuple(_slowest(edge[index] for edge in groups)
+                                       for index in (0, 1))
                             for arc, groups in found.items()}
-    return delays
+        if constraints:
+            checks[cell] = constraints
+    return delays, checks
 
 
-def timed_model(cell, delays, command):
+def _slowest(values):
+    values = [value for value in values if value is not None]
+    return greatest(values) if values else None
+
+
+def read_delays(path):
+    """{cell: {(input, output): (rise ns, fall ns)}}, the slowest timing group at the table centre."""
+    return read_timing(path)[0]
+
+
+def _event(text, where):
+    edge, pin, _ = _edge(text, where)
+    return f"{edge} {pin}"
+
+
+def timed_model(cell, delays, command, checks=None):
     lines = model(cell, command).splitlines()
     specify = ["  specify"]
+    ff = cell.ff
+    clock = _event(ff["clocked_on"], cell.name) if ff else None
+    asynchronous = {}
+    for key, value in (("clear", "1'b0"), ("preset", "1'b1")):
+        if ff and key in ff:
+            edge, pin, _ = _edge(ff[key], cell.name)
+            asynchronous[pin] = (edge, value)
+    inputs = [port for port in cell.ports if cell.pins.get(port) in ("input", "clock")]
     for (related, output), (rise, fall) in sorted(delays.items()):
-        specify.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+        if ff and related == cell.clock:
+            source = expression(ff["next_state"], inputs)
+            specify.append(f"    ({clock} => ({output} +: {source})) = "
+                           f"({rise:.3f}, {fall:.3f});")
+        elif related in asynchronous:
+            edge, value = asynchronous[related]
+            delay = fall if value == "1'b0" else rise
+            specify.append(f"    ({edge} {related} => ({output} : {value})) = {delay:.3f};")
+        else:
+            specify.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    checks = checks or {}
+    for pin in sorted({pin for kind, pin, _ in checks if kind == "setup"}):
+        for edge in ("rise", "fall"):
+            if ("setup", pin, edge) in checks and ("hold", pin, edge) in checks:
+                event = "posedge" if edge == "rise" else "negedge"
+                specify.append(f"    $setuphold({clock}, {event} {pin}, "
+                               f"{checks[('setup', pin, edge)]:.3f}, "
+                               f"{checks[('hold', pin, edge)]:.3f});")
+    for pin in sorted({pin for kind, pin, _ in checks if kind == "recovery"}):
+        for edge in ("rise", "fall"):
+            if ("recovery", pin, edge) in checks and ("removal", pin, edge) in checks:
+                event = "posedge" if edge == "rise" else "negedge"
+                specify.append(f"    $recrem({event} {pin}, {clock}, "
+                               f"{checks[('recovery', pin, edge)]:.3f}, "
+                               f"{checks[('removal', pin, edge)]:.3f});")
+    for (kind, pin, level), value in sorted(checks.items()):
+        if kind == "width":
+            event = "posedge" if level == "high" else "negedge"
+            specify.append(f"    $width({event} {pin}, {value:.3f});")
     specify.append("  endspecify")
     end = lines.index("endmodule")
     return "\n".join(lines[:end] + specify + lines[end:]) + "\n"
@@ -122,14 +242,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = f"{SPECIFY_COMMAND} --liberty {args.liberty}"
     try:
-        delays = read_delays(args.liberty)
+        delays, checks = read_timing(args.liberty)
         names = args.cells or sorted(delays)
         for name in names:
             if name not in delays:
                 raise UtfoldError(f"{args.liberty}: {name} has no timing arc")
             path = Path(args.out) / f"{name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(timed_model(read_cell(name, args.cells_dir), delays[name], command))
+            path.write_text(timed_model(read_cell(name, args.cells_dir), delays[name], command,
+                                        checks.get(name)))
             print(f"verilog: wrote {path}", flush=True)
     except (UtfoldError, ValueError) as error:
         print(f"utfold: error: {error}", file=sys.stderr)
