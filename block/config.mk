@@ -23,3 +23,6 @@ export DONT_BUFFER_PORTS = 1
 export SKIP_REPAIR_TIE_FANOUT = 1
 
 export OR_SEED = 1
+
+# keep the tie cell through the dead-logic pass of floorplan
+export PRE_FLOORPLAN_TCL = $(abspath block/keep_tie.tcl)

@@ -7,15 +7,16 @@ ngspice with the kit's combined device models and measures delay, output
 transition and internal energy over a grid of input slews and output loads,
 the capacitance of every input, and the leakage in every input state. The
 Verilog models in ``verilog/`` then take their specify delays from the tt
-file. The characteriser handles logic and tie cells without a clock. It
-refuses sequential cells until the TSPC flop part adds their constraint
-tables.
+file and their timing checks. The characteriser handles logic and tie cells
+and rising-edge flops. For a flop it also finds setup, hold, recovery and
+removal times and minimum pulse widths, as the Flops section below describes.
 
 You normally run it through the Makefile::
 
     make lib
 
-This builds the cells, extracts the seven cells that have an output with
+This builds the cells, extracts the eight cells that it characterises (the
+seven combinational and tie cells and uf_tspc_dffr_1) with
 ``signoff extract``, and writes ``build/lib/utfold_tt.lib`` and
 ``build/lib/utfold_ss.lib``. ``make views`` copies them over the committed
 files in ``lib/``. While you work on a cell, you can call the command
@@ -41,7 +42,8 @@ Inputs
    * - cell entry
      - ``cells/library.toml``
      - the kind, the pins and the function of each output, from which the
-       arcs, their senses and their ``when`` conditions follow
+       arcs, their senses and their ``when`` conditions follow, and a flop's
+       ``ff`` table
    * - LEF
      - ``lef/NAME.lef`` (``make lib`` reads ``build/lef``)
      - the area, from the ``SIZE`` line
@@ -116,6 +118,9 @@ leakage power in nW.
 What is measured
 ----------------
 
+The entries of a cell without a clock are defined below. A flop's tables,
+leakage included, are made differently, as the Flops section describes.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -174,18 +179,22 @@ simulation rather than to loading models.
 Work is queued by table, not by cell, so the largest cell does not set the
 wall time. The queue holds one arc job for each input, output and side state
 at each corner, one static job for each cell at each corner, and one
-stand-in job at each corner. The seven cells make 34 jobs, 17 at each corner.
-A pool of workers, as many as the processors that ``nproc`` reports unless
-``--jobs`` sets the number, takes jobs from the queue. Each worker runs one
-ngspice process at a time, and every deck sets ``num_threads=1``.
+stand-in job at each corner. A flop adds twelve jobs at each corner, one for
+each of its tables (see Flops below), and these are queued first because they
+take longest. The eight cells of ``make lib`` make 58 jobs, 29 at each corner,
+of which 12 at each corner are uf_tspc_dffr_1's. A pool of workers, as many as
+the processors that ``nproc`` reports unless ``--jobs`` sets the number, takes
+jobs from the queue. Each worker runs one ngspice process at a time, and every
+deck sets ``num_threads=1``.
 
 Each worker has its own run folder, ``build/characterise/workerN``, which is
 emptied at the start of a run. The worker writes an empty ``.spiceinit`` there
 first, so that a start-up file of your own can't change a run. Every table
 leaves its deck and its ngspice log in that folder under the job's name (for
-example ``tt_arc_uf_xor2_1_A_Y_B0.sp`` and ``.log``), and that is where to look
-when a table fails. The command prints a line as each table finishes, with its
-time and its worker.
+example ``tt_arc_uf_xor2_1_A_Y_B0.sp`` and ``.log``), and a flop table also
+leaves the commands that were sent to ngspice (``.commands``). That is where to
+look when a table fails. The command prints a line as each table finishes,
+with its time and its worker.
 
 Pass inputs and the XOR
 -----------------------
@@ -205,9 +214,299 @@ tables keep the grid's load capacitor alone.
 
 uf_xor2_1 is the only cell with pass inputs, A and B. In the topology chosen
 (the XOR section of :doc:`cells`), A and B drive only the inner xnor node
-through pass devices, and an inverter drives Y. The stand-in stays in the
-pending list as ``plan:xor-d-pin`` until the D pin of uf_tspc_dffr_1 replaces
-it in the TSPC flop part.
+through pass devices, and an inverter drives Y. The D pin of uf_tspc_dffr_1
+is now characterised (2.737 fF at tt and 2.689 fF at ss in the committed
+files), but it has not yet taken the stand-in's place, which stays in the
+pending list as ``plan:xor-d-pin``.
+
+Flops
+-----
+
+A cell with a clock pin is characterised as a flop that stores on the rising
+clock edge. Its entry in ``cells/library.toml`` must hold an ``ff`` table, and
+the function of its output must be the state, so that Q follows the stored
+bit:
+
+.. code-block:: toml
+
+   [cell.uf_tspc_dffr_1]
+   kind = "logic"
+   pins = { CLK = "clock", D = "input", RESET_B = "input", Q = "output" }
+   function = { Q = "IQ" }
+   ff = { state = "IQ", next_state = "D", clocked_on = "CLK", clear = "!RESET_B" }
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - key
+     - what the characteriser takes from it
+   * - ``state``
+     - the name of the stored bit, which the output's function must be
+   * - ``next_state``
+     - the level stored at the clock edge, as an expression of the data pins.
+       It must not read the clock, the clear or the state, and one data pin
+       must move it in one sense only, so that a chosen level can be stored
+       through that pin.
+   * - ``clocked_on``
+     - the clock pin, taken on its rising edge
+   * - ``clear``
+     - the asynchronous clear, one input pin or its complement (optional).
+       ``!RESET_B`` clears while RESET_B is low.
+
+Every other input must be a data pin that ``next_state`` reads. A ``preset``,
+a falling clock edge, an output whose function is not the state or a
+``next_state`` that reads the state stops the command with a message that
+names the cell.
+
+Tables
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Liberty entry
+     - how it is found
+   * - ``ff (IQ, IQN)``
+     - ``next_state``, ``clocked_on`` and ``clear`` from the ``ff`` table
+   * - CLK to Q, ``rising_edge``: ``cell_rise``, ``cell_fall``,
+       ``rise_transition``, ``fall_transition``
+     - the 5 by 5 grid of clock slew and load. Each point stores 0, captures
+       1 and then captures 0, with D edges of 0.25 ns well before each clock
+       edge.
+   * - internal power of Q related to CLK
+     - the energy of each capturing edge, less leakage and, on the rising
+       output, less the load's charge, as for a combinational arc
+   * - RESET_B to Q, ``clear``: ``cell_fall``, ``fall_transition``,
+       ``fall_power``
+     - the 5 by 5 grid of RESET_B slew and load, from a stored 1. Each point
+       is the slowest of the four levels of CLK and D, and a note in the cell
+       says so.
+   * - ``setup_rising`` and ``hold_rising`` of D
+     - ``rise_constraint`` for D rising and ``fall_constraint`` for D
+       falling, one value for each of the five clock slews
+       (``constraint_template_5`` on ``related_pin_transition``)
+   * - ``recovery_rising`` and ``removal_rising`` of RESET_B
+     - ``rise_constraint`` for the releasing edge, one value for each clock
+       slew
+   * - ``min_pulse_width_high`` and ``min_pulse_width_low`` of CLK,
+       ``min_pulse_width_low`` of RESET_B
+     - the shortest pulse, with edges of the smallest slew (0.02 ns), after
+       which the flop still stores. A clock pulse must store both levels, and
+       a RESET_B pulse must clear a stored 1 with the clock high and with it
+       low. The greater case is written.
+   * - internal power of CLK, ``when`` ``!D`` and ``D``
+     - with D held at each level, the energy of the rising clock edge and the
+       high phase (``rise_power``) and of the falling edge (``fall_power``),
+       at each of the five slews (``pin_energy_template_5``), with 1.5 fF
+       on Q
+   * - internal power of D, ``when`` ``!CLK`` and ``CLK``
+     - the energy of a rising and of a falling D edge in each clock phase, at
+       each of the five slews
+   * - ``capacitance`` of CLK, D and RESET_B
+     - charge over swing at the middle slew, the greatest over the data
+       levels (CLK), the clock phases (D) and the stored level in either
+       clock phase (RESET_B)
+   * - ``leakage_power``
+     - each of the eight input states with its ``when``, from a settled
+       transient (see Leakage below). ``cell_leakage_power`` is the mean.
+
+The constraint tables are taken with D and RESET_B edges of 0.25 ns (the
+middle slew) and 15 fF on Q (the middle load), and the header of each Liberty
+file states these conditions and the failure points below.
+
+Failure points
+~~~~~~~~~~~~~~
+
+A constraint is the offset, between 50% points, of the D or RESET_B edge from
+the clock edge at which a sample turns from passing to failing. A setup, hold
+or recovery sample fails when either of the following holds, so the table
+records the stricter of the two points:
+
+* the clock-to-Q delay is more than 10% longer than the reference, which is
+  the delay with the edge 4 ns away from the clock (before it for setup and
+  recovery, after it for hold), taken again for each clock slew
+* Q has left its captured level by more than 10% of VDD at the end of a 5 us
+  phase, the longest that a 100 kHz clock allows, during which the clock stays
+  high after the capturing edge
+
+The second test is needed because a TSPC flop can pass the push-out test and
+still lose its bit later in the same phase, when a first-stage node left part
+way up drains the precharged node (finding S1 of :doc:`design_review`).
+
+A removal sample releases RESET_B after the clock edge. It fails when Q leaves
+10% of its reset level, rising above 10% of VDD, in the clock edge or the 5 us
+after it. Removal can't be judged by push-out, because a passing sample leaves
+Q at its reset level with no delay to measure (finding R7).
+
+Search
+~~~~~~
+
+Each point of a constraint or pulse-width table is found by a search over the
+offset. The search widens first, stepping from its start by a step that
+doubles each time until one sample passes and one fails. It then narrows that
+pair by false position on the push-out margin, or by halving where a sample
+has no margin (Q lost in the tail, or never arriving), until the two are 1 ps
+apart. The result is interpolated between the last pair, so it is never
+rounded to a step. The first clock slew starts from a fixed guess with a
+100 ps step, and each later point starts from its neighbour's result with a
+20 ps step. A point may take at most 20 samples and must lie within 4 ns of
+the clock edge on either side. A search that reaches either limit, or whose
+pair is still more than 5 ps apart after 20 samples, stops the run with a
+message that names the table and its log. So does a reference sample in which
+Q does not take and keep its level.
+
+Stimulus and time steps
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A TSPC cell has no DC state, so every sample first clocks in a known level,
+the opposite of the one that it must capture. A recovery or removal sample
+clocks in a 1 and then asserts RESET_B, so that the reset visibly clears it.
+The clock-to-Q, clear and pin runs also start with a clock edge that stores a
+chosen level.
+
+Each flop table runs in one ngspice process in pipe mode (``ngspice -p``).
+The characteriser sends one sample at a time and reads its result before it
+sends the next, because each sample of a search depends on the ones before.
+A sample sets the piecewise-linear sources with ``alter`` and runs a fresh
+transient, and each search sample adds a line to the log with its offset, its
+verdict and its margin. Each source is held to 100 points, because ngspice
+drops a longer ``alter`` vector without a message.
+
+Samples with the 5 us tail run with a largest time step of 10 ns. A grid
+source in the deck places a breakpoint every 20 ps from 0.5 ns before to
+3 ns after each edge, and across the whole 4 ns on either side of the
+capturing edge, so the step is at most 20 ps wherever an edge can fall. The
+coarse step keeps the tail cheap. The review of the plan change in
+:doc:`design_review` found a 5 us tail to cost 0.12 s at a 10 ns step and
+9.3 s at 100 ps. The clock-to-Q, clear and pin runs have no tail and use a
+20 ps largest step throughout.
+
+Leakage
+~~~~~~~
+
+A TSPC flop whose clock is low has floating nodes, so a DC operating point
+leaves them at arbitrary levels (finding m5). Each of the eight input states
+is therefore reached by a transient at gmin 1e-15. The clock rises to store
+D, falls again where the state has CLK low, and RESET_B falls where the state
+asserts it. The run goes on for 20 us after the last edge, and the leakage is
+the power of every source, inputs included, averaged over the last 100 ns.
+The average over the 100 ns before must agree with it within 10% (or 1 pW),
+and Q must still hold its level at the end, or the run fails. The settle is
+20 us rather than 5 us because a floating node that the last edge drove past
+a rail recovers over microseconds, and after 5 us the supply current still
+moves by more than 10% in 100 ns.
+
+A state can still come out below zero while that node returns charge to the
+sources. Its value is written as measured, with a note in the cell, and the
+committed tt file gives -6.2 pW when ``!CLK&D&RESET_B``.
+
+signoff's arcs check takes the leakage of a clock-low state from a DC
+operating point instead. In its run of 2026-12-20 it failed
+``uf_tspc_dffr_1/ss/leakage/!CLK&D&RESET_B``, where the Liberty gives
+98.27 pW and the operating point 207.5 pW at gmin 1e-15. The item stands in
+the pending list with a ``tool:`` reason.
+
+Comparison with a second simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from runs on the extracted uf_tspc_dffr_1 on
+2026-12-20. The constraints set the characteriser's search against the
+data-edge sweep of the setup and hold sizing deck (the Results of
+uf_tspc_dffr_1 in :doc:`cells`), mostly in 10 ps steps, both with 100 ps
+ramps and 10 fF on Q. The RESET_B pulse width was likewise set against a
+sweep of the pulse. For these, the last column gives the nearest offsets or
+widths at which the sweep failed and passed. The delays were checked against
+the sizing function deck, run again with a 5 ps time step, and the clock-pin
+capacitance against the charge of the clock bench (:doc:`clock`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 20 36
+
+   * - figure
+     - corner
+     - characteriser
+     - second simulation
+   * - setup, D rising
+     - tt
+     - 42.5 ps
+     - fails at 30 ps, passes at 40 ps
+   * - setup, D falling
+     - tt
+     - 345.8 ps
+     - fails at 340 ps, passes at 350 ps
+   * - hold, D rising
+     - tt
+     - 81.1 ps
+     - fails at 70 ps, passes at 80 ps
+   * - hold, D falling
+     - tt
+     - -136.3 ps
+     - fails at -140 ps, passes at -130 ps
+   * - setup, D rising
+     - ss
+     - 64.4 ps
+     - fails at 50 ps, passes at 60 ps
+   * - setup, D falling
+     - ss
+     - 514.3 ps
+     - fails at 500 ps, passes at 600 ps
+   * - hold, D rising
+     - ss
+     - 128.6 ps
+     - fails at 120 ps, passes at 140 ps
+   * - hold, D falling
+     - ss
+     - -175.4 ps
+     - fails at -180 ps, passes at -170 ps
+   * - CLK to Q, rising and falling
+     - tt
+     - 326.7, 415.8 ps
+     - 327.1, 416.3 ps
+   * - CLK to Q, rising and falling
+     - ss
+     - 473.9, 601.5 ps
+     - 474.9, 603.1 ps
+   * - RESET_B to Q
+     - tt
+     - 267.8 ps
+     - 265.5 ps
+   * - RESET_B to Q
+     - ss
+     - 358.9 ps
+     - 353.0 ps (a different slowest state)
+   * - CLK capacitance
+     - tt
+     - 3.74 fF
+     - 3.73 fF with D low, 3.36 fF with D high
+   * - RESET_B low pulse width
+     - tt
+     - 228.5 ps
+     - fails at 225 ps, passes at 230 ps
+
+Setup of D rising at both corners and hold of D rising at tt lie 1.1 to
+4.4 ps beyond the sweep's passing point, on the pessimistic side. Every other
+constraint lies inside the sweep's interval. The 2.5 ns clock-slew points,
+removal, the CLK pulse widths and the D-pin energy have not been compared
+with a second simulation.
+
+The whole library with uf_tspc_dffr_1 (58 tables) took 638.6 s on 2 workers
+(``taskset -c 0,1``) and 201.9 s on 8 workers (``make views``), both on
+2026-12-20, against a budget of 15 minutes on 2 cores. In the 8-worker run,
+which wrote the committed files, the 60 constraint points took 555 search
+samples, 9.3 a point on average, besides one reference sample for each point
+of setup, hold and recovery.
+
+Flops not characterised yet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mux-D scan flop uf_tspc_sdffr_1 is not characterised yet. Its
+``next_state``, ``(SE & SI) | (!SE & D)``, reads three data pins, and
+``make lib`` leaves the cell out, so the committed Liberty files have no
+entry for it and its Verilog model has no specify block. It stands in the
+pending list as ``plan:sdffr-models``.
 
 Identical runs
 --------------
@@ -217,8 +516,12 @@ files, whatever the number of workers (finding m3 of :doc:`design_review`).
 The jobs are planned in a fixed order, and each result is filed under its
 job's place in that order rather than in the order in which the workers
 finish. Each table comes from its own ngspice process, which loads the models
-afresh, so nothing carries over from one table to the next. Numbers are
-written to six significant digits. The first line of
+afresh, so nothing carries over from one table to the next. A flop table
+sends its samples in a fixed order, and its search has no random element.
+Its constraints are interpolated rather than quantised to a sample step, which
+could move by a step between runs. ``tests/test_sequential.py`` holds two runs
+of one flop table identical, but no test compares two whole files that hold
+the flop. Numbers are written to six significant digits. The first line of
 each file records the command with the cells, corners, slews and loads that
 you gave. It leaves out ``--jobs`` and the folders, which do not change the
 results. Make the committed files with ``make lib``, so that this line stays
@@ -231,9 +534,10 @@ Any failure stops the whole run. The command prints one line that starts
 ``utfold: error:`` and exits with status 1. Once an ngspice run fails, the
 workers take no further jobs, the error of the earliest failed job in the
 planned order is printed, and no Liberty file is written. The checks on the
-results (settling, charge and leakage, the last two rows below) are made
-corner by corner as the files are written, so a file of an earlier corner may
-already be in ``--out`` when one of them fails at a later corner.
+results of combinational arcs and static runs (settling, charge and leakage)
+and on the settling of a flop's leakage are made corner by corner as the
+files are written, so a file of an earlier corner may already be in ``--out``
+when one of them fails at a later corner.
 
 .. list-table::
    :header-rows: 1
@@ -249,12 +553,26 @@ already be in ``--out`` when one of them fails at a later corner.
      - the log and the status
    * - no log, an ngspice line starting with ``Error``, a result line that
        can't be read, a value that is not a number or not finite, a missing
-       value, point or end line, a line that appears twice
+       value, point or end line, a line that appears twice, output that ends
+       before a flop sample
      - the log and the line number
    * - an output not within 1% of its rail at the end of a window
-     - the arc, the edge, the slew and the load
-   * - an input that takes no charge, a leakage below -1 fW
+     - the arc or flop table, the edge or window, the slew and the load
+   * - an input that takes no charge, or a leakage below -1 fW in a cell
+       without a clock
      - the table and the state
+   * - a clock pin without an ``ff`` table, or an ``ff`` table that the
+       characteriser does not take (see Flops)
+     - the cell and the key or expression
+   * - a search with no pass and fail in 20 samples, one that reaches 4 ns
+       from the clock edge, one still more than 5 ps wide after 20 samples,
+       a reference sample in which Q does not take and keep its level
+     - the table, and the log for a search
+   * - a flop's leakage that moves by more than 10% between the last two
+       100 ns windows, or a Q that loses its level in the leakage run
+     - the cell or table and the state
+   * - a stimulus of more than 100 points on one pin, or edges that overlap
+     - the pin
 
 Options
 -------
@@ -269,7 +587,8 @@ Options
    * - ``CELL ...``
      - every logic and tie cell whose GDS is in ``build/gds``
      - the cells to characterise; the command prints each cell that it leaves
-       out, with the reason
+       out, with the reason. The default takes uf_tspc_sdffr_1 once it is
+       built, so name the cells as ``make lib`` does.
    * - ``--corner NAME``
      - every corner of the limits file
      - a corner to run; repeat it for more than one
@@ -320,6 +639,8 @@ Results
        comments at the top
    * - ``build/characterise/workerN/JOB.sp``, ``JOB.log``
      - the deck and the ngspice output of each table
+   * - ``build/characterise/workerN/JOB.commands``
+     - the samples that were sent to ngspice for a flop table
 
 Verilog models
 --------------
@@ -359,10 +680,36 @@ uf_inv_1 holds ``(A => Y) = (0.223, 0.243);``. A Liberty file that is
 missing, can't be read, or has a time unit other than ps, ns or us stops the
 command with a message that names the file.
 
-Cells without a timing arc (uf_tie_1, the tap and the fill cells) keep the
-model that ``python -m utfold build`` writes. ``make cells`` runs the command
-on the committed tt Liberty after every build, so after the Liberty changes
-you must run ``make views`` a second time to bring the models in line.
+A flop's model holds its state in a register written by an always block on
+the clock and the clear, and its output follows the state. The specify block
+adds the clock and clear paths and the timing checks, each from the centre of
+its table (the 0.25 ns clock slew for a constraint). Where a check has groups
+under several ``when`` conditions, the strictest is taken. The committed model
+of uf_tspc_dffr_1 holds:
+
+.. code-block:: verilog
+
+   reg IQ;
+   always @(posedge CLK or negedge RESET_B)
+     if (~RESET_B) IQ <= 1'b0;
+     else IQ <= D;
+   assign Q = IQ;
+   specify
+     (posedge CLK => (Q +: D)) = (0.414, 0.476);
+     (negedge RESET_B => (Q : 1'b0)) = 0.390;
+     $setuphold(posedge CLK, posedge D, 0.067, 0.096);
+     $setuphold(posedge CLK, negedge D, 0.410, -0.209);
+     $recrem(posedge RESET_B, posedge CLK, 0.054, 0.014);
+     $width(posedge CLK, 0.185);
+     $width(negedge CLK, 0.160);
+     $width(negedge RESET_B, 0.229);
+   endspecify
+
+Cells without a timing arc (uf_tie_1, the tap and the fill cells, and
+uf_tspc_sdffr_1 until it is characterised) keep the model that ``python -m
+utfold build`` writes. ``make cells`` runs the command on the committed tt
+Liberty after every build, so after the Liberty changes you must run ``make
+views`` a second time to bring the models in line.
 
 Tests
 -----
@@ -456,14 +803,38 @@ and the gmin of each deck. ``tests/test_liberty.py`` and
 and of the slowest side state, and check that Icarus Verilog reads a model
 with its specify block.
 
+``tests/test_sequential.py`` covers the flop runs. Its ngspice tests run at
+tt on the schematic of uf_tspc_dffr_1, with one clock slew of 100 ps and
+15 fF on Q. One characterises the setup of D falling and holds it within 3 ps
+of the interval found by ``tests/cases/characterise/dffr_setup_second.sp``, a
+second deck that sweeps the data edge from 160 to 100 ps in 5 ps steps and
+judges each point by push-out and by Q at the end of the 5 us phase. Another
+runs the same table with every clock edge inverted and expects the run or the
+comparison to fail. Two runs of that table at once on 2 workers must give
+identical results, and a removal search on a copy whose reset reaches no gate
+must fail at the end of its range. The tests without ngspice cover the search
+(from either side, with and without a margin, its sample limit and its
+range), the judgement of a sample, the known level clocked in first, the
+20 ps grid, the leakage settling check, the limits of a stimulus, the reading
+of the ``ff`` table, and the side states, ``when`` conditions and specify
+checks of a flop with several data pins. In
+``test_level_lost_in_the_tail_fails_the_sample`` Q arrives exactly on the
+reference delay and is lost before the end of the phase, and the sample must
+fail and run its tail at a 10 ns step. ``tests/test_liberty.py`` checks the
+flop groups that the writer gives, and ``tests/test_verilog.py`` checks the
+flop's model and specify block and simulates the model in Icarus Verilog. A
+run of ``tests/test_sequential.py`` on 2026-12-20 at commit 0c6ce8b passed
+all 60 tests in 59 s.
+
 Every test named here belongs to the unit tests, which ``make test`` runs in
 CI before ``signoff run``. The tests that extract or simulate need ngspice,
-signoff and the PDK, and fail rather than skip where one is missing. The
-second simulation covers uf_inv_1 at tt only. The other cells and the ss
-corner are compared with fresh simulations in CI only by signoff's arcs
-check, described in :doc:`signoff`, and in its run of 2026-12-19 that check
-did not compare the leakage states of uf_xor2_1 that its DC operating point
-loses.
+signoff and the PDK, and fail rather than skip where one is missing. In CI
+the second simulations cover uf_inv_1 at tt and the setup of D falling on the
+schematic of uf_tspc_dffr_1 at tt. The comparisons of the Flops section were
+run outside CI. The other cells and the ss corner are compared with fresh
+simulations in CI only by signoff's arcs check, described in :doc:`signoff`,
+and in its run of 2026-12-19 that check did not compare the leakage states of
+uf_xor2_1 that its DC operating point loses.
 
 The fanout-of-four comparison shows a known gap. For uf_inv_1 at 100 ps and
 15.5 fF the Liberty delay is 20% (fall) and 4% (rise) above the figures of

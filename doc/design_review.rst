@@ -92,11 +92,11 @@ Findings of the design review
        the cut left a 0.48 um neck against 0.7 um. Every built cell now draws
        the uncut band, and the tap section of :doc:`template` gives the
        reasoning.
-     - Signoff's abutment check on every pair of the twelve row cells in
-       every flip, signoff's drc check, and ``tests/test_edges.py``,
-       which holds each cell's 0.6 um side strips to the template's. The
-       routed block is not built yet and comes with the scan-flop and block
-       part.
+     - Signoff's abutment check on every pair of the fourteen row cells,
+       the two flops included, in every flip, signoff's drc check, and
+       ``tests/test_edges.py``, which holds each cell's 0.6 um side strips to
+       the template's. The routed block is not built yet and comes with the
+       scan-flop and block part.
    * - R3
      - serious
      - ngspice's default gmin across a junction is larger than the off
@@ -108,7 +108,8 @@ Findings of the design review
        hand calculation takes the lone device's off current from its own run.
      - In the ordering, folding and routing part, the characteriser's
        leakage runs set gmin to 1e-15 (``LEAKAGE_GMIN`` in
-       ``utfold/characterise.py``) and its arc runs keep the default.
+       ``utfold/characterise.py``) and its arc runs keep the default. In the
+       TSPC flop part, the flop's leakage and pin runs use the same gmin.
        ``tests/test_characterise.py`` checks the gmin of each deck, and
        ``tests/test_characterise_runs.py`` holds the leakage of uf_inv_1 at
        tt within 5% of lone off devices at gmin 1e-15. The margin benches,
@@ -126,7 +127,19 @@ Findings of the design review
        track. Clean and patched figures are measured on every flop before the
        regression rows are set, and a flop with no rise beyond the corner
        spread is a listed miss.
-     - Not built yet. The TSPC flop part.
+     - In the TSPC flop part. ``utfold/order.py`` leaves the clock net out
+       of the wire term and weighs the clock terms at 1,000 per fF and
+       10,000 per pJ. The planted fault
+       ``tests/faults/drop_clock_cost.patch`` sets both weights to zero, and
+       four ``[[fault]]`` entries in ``signoff/utfold.toml`` expect it to fail
+       the project's recorded clock-pin rows (the figure at tt plus 2%, at
+       activity 0 and 1) of each flop. On uf_tspc_dffr_1 the patched layout
+       raises the pin from 3.727 to 3.986 fF at tt against a corner spread of
+       0.051 fF, and a scratch run of signoff's faults check caught the fault
+       on both rows at both corners. On uf_tspc_sdffr_1 both weightings choose
+       the same layout, so the fault is a listed miss there, pending as
+       ``utfold:faults:drop_clock_cost_sdffr_*``. :doc:`clock` gives the
+       figures and the runs.
    * - R5
      - serious
      - Five-by-five constraint tables with a 16-step bisection take about
@@ -136,9 +149,15 @@ Findings of the design review
        point started from the neighbouring result, work queued by table, and
        every budget measured on a 2-core run before the sequential cells are
        characterised.
-     - Not built yet. The TSPC flop part, which must also keep inside the
-       budget the 5 us tail that S1 adds to every sample (see the note after
-       the T table).
+     - In the TSPC flop part. Each constraint table has one value for each
+       of the five clock slews, each point takes at most 20 search samples
+       and starts from its neighbour's result, and the flop's 24 tables join
+       the queue with the other 34. In the ``make views`` run of 2026-12-20
+       that wrote the committed files, the 60 constraint points took 555
+       search samples, 9.3 a point against the six of the estimate. The whole
+       library with uf_tspc_dffr_1 took 638.6 s on 2 workers
+       (``taskset -c 0,1``), inside the 15-minute budget, and 201.9 s on 8.
+       The 5 us tail of S1 runs at a 10 ns step.
    * - R6
      - serious
      - The leakiest nfet_g5v0d10v5 is in the kit's sf section, where it leaks
@@ -156,7 +175,14 @@ Findings of the design review
        check fails the removal item.
      - Removal fails where Q leaves 10% of its reset level in the edge or the
        half period after it. Push-out stays for setup, hold and recovery.
-     - Not built yet. The TSPC flop part.
+     - In the TSPC flop part. The characteriser fails a removal sample where
+       Q leaves 10% of its reset level in the clock edge or the 5 us after it
+       (the longest half period), and judges only setup, hold and recovery
+       by push-out (the Flops section of :doc:`characterise`). In signoff's
+       run of 2026-12-20 the arcs check found uf_tspc_dffr_1 working at its
+       removal and disturbed 30% short of it at both corners.
+       ``tests/test_sequential.py`` runs a removal search on a copy whose
+       reset reaches no gate and expects it to fail at the end of its range.
    * - R8
      - serious
      - Taps 14 um apart in every row leave less room for a cell than the
@@ -180,8 +206,9 @@ Findings of the design review
      - Fixed side edges in the template, a unit test on every cell's 0.6 um
        side strips, and a stated count of the junctions that CI laid. Every
        junction is laid at a release.
-     - The twelve row cells built so far give 300 junctions, under the CI
-       limit, so signoff's abutment check lays all of them in CI.
+     - The fourteen row cells built so far, the two flops included, give
+       406 junctions, under the CI limit, so signoff's abutment check lays
+       all of them in CI.
        ``tests/test_edges.py`` holds every cell's side strips to the
        template's, and :doc:`signoff` states the count.
    * - m1
@@ -204,23 +231,28 @@ Findings of the design review
        characterised with a stand-in D-pin load on Y (the gates of a
        0.42/0.5 um nfet and pfet, 1.455 fF at tt and 1.419 fF at ss), and
        both Liberty files say so. ``tests/test_characterise.py`` checks that
-       only a cell with pass inputs gets the stand-in. It is listed in the
-       pending list as ``plan:xor-d-pin`` until the real D pin of the flop
-       from the TSPC flop part replaces it. Note that in the XOR topology
-       chosen (the XOR section of :doc:`cells`) the inputs drive only the
-       inner xnor node through pass devices, and an inverter drives Y.
+       only a cell with pass inputs gets the stand-in. The D pin of
+       uf_tspc_dffr_1 is characterised in the TSPC flop part (2.737 fF at tt
+       and 2.689 fF at ss), but it has not replaced the stand-in yet, which
+       stays in the pending list as ``plan:xor-d-pin``. Note that in the XOR
+       topology chosen (the XOR section of :doc:`cells`) the inputs drive
+       only the inner xnor node through pass devices, and an inverter drives
+       Y.
    * - m3
      - minor
      - Constraints quantised to a 1 ps step can move by a step between runs,
        beyond the 0.5 ps that the rebuilt check allows.
      - Interpolated failure points, and a test that two runs give the same
        Liberty file.
-     - Interpolated constraints wait for the TSPC flop part, which has the
-       first constraint tables. For the combinational cells of the ordering,
-       folding and routing part, ``tests/test_characterise_runs.py``
-       characterises uf_inv_1 twice, on 2 workers and on 1, and holds the
-       two Liberty files byte-identical. :doc:`characterise` says what keeps
-       two runs identical.
+     - In the TSPC flop part, each constraint is interpolated between the
+       last passing and failing samples and never quantised to a step, and
+       ``tests/test_sequential.py`` characterises the setup table of D
+       falling twice at once on 2 workers and holds the two results
+       identical. For the combinational cells,
+       ``tests/test_characterise_runs.py`` characterises uf_inv_1 twice, on 2
+       workers and on 1, and holds the two Liberty files byte-identical. No
+       test compares two whole Liberty files that hold the flop.
+       :doc:`characterise` says what keeps two runs identical.
    * - m4
      - minor
      - With the nwell edge at its lowest, the N band holds only a narrow
@@ -234,14 +266,26 @@ Findings of the design review
        dynamic nodes at arbitrary levels.
      - Every run and bench clocks in a known level first, and clock-low
        leakage states come from a settled transient.
-     - Not built yet. The TSPC flop part and the margin-bench part.
+     - In the TSPC flop part, every characterisation sample of
+       uf_tspc_dffr_1 first clocks in a known level, and every leakage state
+       is the power averaged over the last 100 ns of a 20 us transient after
+       the last edge. The clock bench starts each copy from a reset and four
+       clock edges. signoff's arcs check takes a clock-low state's leakage
+       from a DC operating point and fails
+       ``uf_tspc_dffr_1/ss/leakage/!CLK&D&RESET_B`` (98.27 pW in the
+       Liberty, 207.5 pW in signoff at gmin 1e-15), which stands in the
+       pending list with a ``tool:`` reason. The margin benches wait for the
+       margin-bench part.
    * - m6
      - minor
      - The clock energy per cycle includes the clock pin's C times VDD
        squared, which Liberty internal power and the kit's figures leave out.
      - The clock results give the internal energy and the pin's share apart,
        and comparisons use like with like.
-     - Not built yet. The TSPC flop part, which writes the clock results.
+     - In the TSPC flop part. :doc:`clock` gives the internal energy and the
+       pin's C times VDD squared apart for every flop, corner and activity,
+       and the clock bench prints them as separate figures. Liberty internal
+       power leaves the pin's share out.
    * - m7
      - minor
      - A clock gate that stops a TSPC flop's clock for longer than its hold
@@ -254,10 +298,10 @@ Findings of the design review
 Second review of the plan
 -------------------------
 
-Every case of the second review concerns a part that is not built yet, and
-each stands in the pending list under its key until that part covers it. S1
-to S3 were run here on a test flop, S4 is worked by arithmetic and S5 by
-logic, in the subsections below.
+S1 is covered by the TSPC flop part. The other cases concern parts that are
+not built yet, and each stands in the pending list under its key until that
+part covers it. S1 to S3 were run here on a test flop, S4 is worked by
+arithmetic and S5 by logic, in the subsections below.
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +319,14 @@ logic, in the subsections below.
      - A setup, hold or recovery sample also fails if Q does not keep its
        captured level to the end of the longest allowed clock phase (5 us at
        100 kHz), and the stricter of the two points is recorded.
-     - Not built yet. The TSPC flop part, ``review:S1``. The runs below show
-       the case.
+     - In the TSPC flop part. Every setup, hold and recovery sample runs a
+       5 us tail with the clock high and fails if Q has left its captured
+       level by 10% of VDD at its end, and the stricter point is recorded.
+       ``test_level_lost_in_the_tail_fails_the_sample`` in
+       ``tests/test_sequential.py`` feeds a sample canned results in which Q
+       arrives exactly on the reference delay and is lost in the tail, and
+       expects it to fail and to run its tail at a 10 ns step. The runs below
+       show the case.
    * - S2
      - A hold bench that keeps D still after the capturing edge never floats
        the first-stage node, so the lowest frequency looks good while a flop
@@ -319,7 +369,7 @@ logic, in the subsections below.
 Runs for S1 to S3
 ~~~~~~~~~~~~~~~~~
 
-None of the library's flops exists yet, so S1 to S3 were run on a
+No library flop existed when S1 to S3 were run, so they were run on a
 schematic-level rising-edge TSPC D flop written only for these runs. It has
 the nine devices of the pipelined-adder thesis, section 4.1.1 (first stage X,
 precharged second stage Y, third stage) and an output inverter, with
@@ -635,21 +685,30 @@ cell has a diffusion step yet, so signoff's drc check in CI does not meet one.
 The steps are held in CI only by ``tests/test_steps.py``.
 
 The review also found that a 5 us tail after each constraint sample costs
-0.12 s at a 10 ns time step and 9.3 s at 100 ps. Characterisation therefore
-uses a time step of at most 20 ps around each edge and at most 10 ns in the
-tail. This too waits for the TSPC flop part.
+0.12 s at a 10 ns time step and 9.3 s at 100 ps. The characteriser of the
+TSPC flop part therefore uses a time step of at most 20 ps around each edge
+and at most 10 ns in the tail, and ``tests/test_sequential.py`` checks the
+20 ps grid and the 10 ns step of the tail.
 
 Coverage in CI
 --------------
 
-R2, R8, R9, m1, m4, T2 and T5 are covered by checks and unit tests that run
-in CI. R3, m2 and m3 are covered in part. The gmin of the characteriser's
-leakage runs (R3), the stand-in D-pin load for pass inputs (m2) and the
-identical Liberty of two runs of uf_inv_1 (m3) are checked by the
-characteriser tests, which ``make test`` runs in CI. The margin benches of
-R3, the real D pin of m2 and the interpolated constraints of m3 wait for
-later parts, and the stand-in is listed in the pending list as
-``plan:xor-d-pin``. R2 and R8 also have a block-level side, which waits for
-the scan-flop and block part. R1, R4 to R7, m5 to m7, S1 to S5, T1, T3 and T4
-wait entirely for the later parts named in the tables, and those of the later
+R2, R8, R9, m1, m4, T2, T3 and T5 are covered by checks and unit tests that
+run in CI, and so are R7, m6 and S1 from the TSPC flop part. ``make test``
+runs the unit tests, characterises the library and runs the whole
+``signoff run``, with its arcs, bench and faults checks. R1, R3, R4, R5, m2,
+m3 and m5 are covered in part. The block's generator and testbench are
+tested, but its enable waits (R1). The characteriser's leakage runs use gmin
+1e-15, but the margin benches wait (R3). The faults check applies the planted
+clock-cost fault to both flops, and on uf_tspc_sdffr_1 it is a listed miss
+(R4). Every CI run characterises the flop with one-dimensional tables and
+the bounded search, but the 2-worker time was measured outside CI (R5). The D
+pin of uf_tspc_dffr_1 has not yet replaced the stand-in load on uf_xor2_1,
+listed as ``plan:xor-d-pin`` (m2). Two runs are held identical for one flop
+table and for the Liberty of uf_inv_1, not for a whole Liberty file with the
+flop (m3). The characteriser clocks in a known level and settles its leakage,
+but the margin benches wait, and signoff's DC leakage of one clock-low state
+stands in the pending list (m5). R2 and R8 also have a block-level side, which
+waits for the scan-flop and block part. R6, m7, S2 to S5, T1 and T4 wait
+entirely for the later parts named in the tables, and those of the later
 reviews stand in the pending list under their keys.

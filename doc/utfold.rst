@@ -24,7 +24,7 @@ With no names it builds every cell of ``library.toml``. The views go to
    * - build/cdl/NAME.cdl
      - the folded schematic, one device a finger
    * - build/verilog/NAME.v
-     - the function, from ``library.toml``
+     - the function, from ``library.toml``, and a flop's register
 
 A cell that can't be built stops the command with one line that names the
 cause, and nothing is written for any cell of that command.
@@ -87,12 +87,34 @@ with an error that names it.
        (at most one clock)
    * - function
      - each output as an expression of the inputs with ``!``, ``&``, ``|``,
-       ``^``, ``0`` and ``1``, for the Verilog model
+       ``^``, ``0`` and ``1``, for the Verilog model. A flop's output names
+       its state.
+   * - ff
+     - a flop's register, as Liberty's ``ff`` group gives it: ``state`` (the
+       name of the stored bit, which is not a pin), ``next_state`` (an
+       expression of the inputs and the state), ``clocked_on`` (the clock
+       pin) and ``clear`` (an input pin or its complement, optional). A
+       ``preset`` is read in the same way.
    * - dynamic
      - the nets that hold charge with no static path, which the ordering
        keeps small (optional)
    * - sites
      - the width of a fill cell in sites
+
+A flop's entry in ``cells/library.toml`` reads:
+
+.. code-block:: toml
+
+   [cell.uf_tspc_dffr_1]
+   kind = "logic"
+   pins = { CLK = "clock", D = "input", RESET_B = "input", Q = "output" }
+   function = { Q = "IQ" }
+   ff = { state = "IQ", next_state = "D", clocked_on = "CLK", clear = "!RESET_B" }
+   dynamic = ["x", "y", "qn"]
+
+Its Verilog model holds the state in a register that an always block on the
+clock and the clear writes (``always @(posedge CLK or negedge RESET_B)``), and
+assigns each output from the state.
 
 Steps
 -----
