@@ -24,5 +24,6 @@ export SKIP_REPAIR_TIE_FANOUT = 1
 
 export OR_SEED = 1
 
-# keep the tie cell through the dead-logic pass of floorplan
+# keep the tie cell through the dead-logic pass of floorplan, then release it
 export PRE_FLOORPLAN_TCL = $(abspath block/keep_tie.tcl)
+export POST_FLOORPLAN_TCL = $(abspath block/release_tie.tcl)
