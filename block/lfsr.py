@@ -16,6 +16,18 @@ FLOPS = {
                         "scan_in": "SI", "output": "Q"},
 }
 
+# Pins of each output-register flop by role
+REGISTER_FLOPS = {
+    "uf_tspc_dffr_1": {"clock": "CLK", "data": "D", "reset": "RESET_B", "output": "Q"},
+}
+
+# Output register, one flop per port. Each flop takes the top bit on the register's clock and reset
+# and drives its port through the same inverter pair as OUT. A flop with a set or enable pin gives
+# the net of that role under "nets".
+OUTPUT_REGISTER = (
+    {"port": "OUT_R", "name": "out_register", "flop": "uf_tspc_dffr_1", "nets": {}},
+)
+
 CELL_PINS = {
     "uf_buf_4": ("A", "Y"),
     "uf_buf_1": ("A", "Y"),
@@ -38,7 +50,9 @@ def check_library(path, flop):
         cells = tomllib.loads(file.read_text())["cell"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise LfsrError(f"can't read the cell list in {path} ({error})") from None
-    for name, pins in CELL_PINS.items():
+    required = CELL_PINS | {entry["flop"]: tuple(REGISTER_FLOPS[entry["flop"]].values())
+                            for entry in OUTPUT_REGISTER}
+    for name, pins in required.items():
         if name not in cells:
             raise LfsrError(f"{name} is not in {path}")
         listed = set(cells[name].get("pins", {}))
@@ -99,7 +113,26 @@ def netlist(lfsr, module, flop, command):
                                  [(pin, nets[role]) for role, pin in FLOPS[flop].items()]))
     wires.append("out_inverted")
 
+    # Register the top bit for each output-register port
+    output_register = []
+    for entry in OUTPUT_REGISTER:
+        name, pins = entry["name"], REGISTER_FLOPS[entry["flop"]]
+        stored, inverted = f"{name}_state", f"{name}_inverted"
+        wires += [stored, inverted]
+        nets = {"clock": "clock", "data": f"state{last}", "reset": "RESET_B", "output": stored,
+                **entry["nets"]}
+        missing = [role for role in pins if role not in nets]
+        if missing:
+            raise LfsrError(f"output register {name}: no net for the "
+                            f"{' and '.join(missing)} pin of {entry['flop']}")
+        output_register += [
+            instance(entry["flop"], name, [(pin, nets[role]) for role, pin in pins.items()]),
+            instance("uf_inv_1", f"{name}_stage", [("A", stored), ("Y", inverted)]),
+            instance("uf_inv_4", f"{name}_driver", [("A", inverted), ("Y", entry["port"])]),
+        ]
+
     # Write the module
+    outputs = OUTPUTS + tuple(entry["port"] for entry in OUTPUT_REGISTER)
     state = f"0x{lfsr.seed:0{(lfsr.degree + 3) // 4}x}"
     stored_inverted = ", ".join(str(bit) for bit in seeded)
     lines = [
@@ -107,9 +140,9 @@ def netlist(lfsr, module, flop, command):
         f"// P(x) = {lfsr.polynomial()}, reset state {state}, "
         f"bit{'s' if len(seeded) > 1 else ''} {stored_inverted} stored inverted.",
         "`timescale 1ns / 1ps",
-        f"module {module} ({', '.join(INPUTS + OUTPUTS)});",
+        f"module {module} ({', '.join(INPUTS + outputs)});",
         *(f"  input {port};" for port in INPUTS),
-        *(f"  output {port};" for port in OUTPUTS),
+        *(f"  output {port};" for port in outputs),
         *(f"  wire {wire};" for wire in wires),
         "",
         "  // clock buffer",
@@ -129,6 +162,9 @@ def netlist(lfsr, module, flop, command):
         instance("uf_inv_1", "out_stage", [("A", f"state{last}"), ("Y", "out_inverted")]),
         instance("uf_inv_4", "out_driver", [("A", "out_inverted"), ("Y", "OUT")]),
         instance("uf_buf_1", "scan_out_buffer", [("A", f"state{last}"), ("Y", "SO")]),
+        "",
+        "  // output register",
+        *output_register,
         "",
         "  // No input needs a constant yet. The tie cell is kept so that the block places",
         "  // every row cell of the library.",

@@ -78,10 +78,18 @@ def write_vectors(lfsr, work):
     reset_bits = [lfsr.seed >> (degree - 1 - index) & 1 for index in range(degree)]
     loaded = sum(pattern[scan - 1 - bit] << bit for bit in range(degree))
 
-    write_bits(work / "outputs.mem", lfsr.sequence(COUNT))
+    outputs = lfsr.sequence(COUNT)
+    scan_out = reset_bits + pattern[:scan - degree]
+    after_scan = lfsr.sequence(after, loaded)
+    write_bits(work / "outputs.mem", outputs)
     write_bits(work / "scan_in.mem", pattern)
-    write_bits(work / "scan_out.mem", reset_bits + pattern[:scan - degree])
-    write_bits(work / "after_scan.mem", lfsr.sequence(after, loaded))
+    write_bits(work / "scan_out.mem", scan_out)
+    write_bits(work / "after_scan.mem", after_scan)
+
+    # Shift the outputs one cycle for the output register. It holds 0 from reset, and after scan
+    # it holds the top bit from before the last shift, which is the last bit at SO.
+    write_bits(work / "registered.mem", [0] + outputs[:-1])
+    write_bits(work / "registered_after_scan.mem", scan_out[-1:] + after_scan[:-1])
     return {"WIDTH": degree, "PERIOD": lfsr.period, "COUNT": COUNT, "SCAN": scan, "AFTER": after}
 
 

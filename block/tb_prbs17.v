@@ -21,11 +21,17 @@ module tb_prbs17;
   reg si = 0;
   wire out;
   wire so;
+  wire out_r;
+  reg out_r_low;
 
   reg expected_out [0:COUNT - 1];
   reg scan_in [0:SCAN - 1];
   reg expected_so [0:SCAN - 1];
   reg expected_after [0:AFTER - 1];
+  reg expected_registered [0:COUNT - 1];
+  reg expected_registered_after [0:AFTER - 1];
+  reg registered [0:COUNT - 1];
+  reg registered_after [0:AFTER - 1];
 
   reg [WIDTH - 1:0] window;
   reg [WIDTH - 1:0] first_window;
@@ -35,12 +41,15 @@ module tb_prbs17;
   integer index;
   integer period;
 
-  `DUT dut (.CLK(clk), .RESET_B(reset_b), .SE(se), .SI(si), .OUT(out), .SO(so));
+  `DUT dut (.CLK(clk), .RESET_B(reset_b), .SE(se), .SI(si), .OUT(out), .SO(so), .OUT_R(out_r));
 
   // Drive inputs and sample outputs just after the falling edge, half a period from either edge.
+  // Sample OUT_R again halfway to the rising edge, because only there does a flop that takes the
+  // falling edge differ from the output register.
   task cycle;
     begin
-      #HALF clk = 1;
+      #(HALF / 2) out_r_low = out_r;
+      #(HALF - HALF / 2) clk = 1;
       #HALF clk = 0;
     end
   endtask
@@ -69,6 +78,8 @@ module tb_prbs17;
     $readmemb("scan_in.mem", scan_in);
     $readmemb("scan_out.mem", expected_so);
     $readmemb("after_scan.mem", expected_after);
+    $readmemb("registered.mem", expected_registered);
+    $readmemb("registered_after_scan.mem", expected_registered_after);
 
     // outputs and period after reset
     apply_reset;
@@ -81,6 +92,7 @@ module tb_prbs17;
       if (index == WIDTH - 1) first_window = window;
       else if (index >= WIDTH && period == 0 && window === first_window) period = index - WIDTH + 1;
       cycle;
+      if (index < COUNT) registered[index] = out_r_low;
     end
     $write("first outputs: ");
     for (index = 0; index < SHOWN && index < COUNT; index = index + 1) $write("%b", shown[index]);
@@ -94,6 +106,14 @@ module tb_prbs17;
       errors = errors + 1;
     end else
       $display("period: %0d, model %0d", period, PERIOD);
+
+    // output register over the same cycles
+    section_errors = 0;
+    for (index = 0; index < COUNT; index = index + 1)
+      if (registered[index] !== expected_registered[index])
+        mismatch("OUT_R", index, registered[index], expected_registered[index]);
+    $display("registered outputs checked against the model one cycle late: %0d, mismatches %0d",
+             COUNT, section_errors);
 
     // scan pattern through the chain
     apply_reset;
@@ -112,8 +132,32 @@ module tb_prbs17;
     for (index = 0; index < AFTER; index = index + 1) begin
       if (out !== expected_after[index]) mismatch("OUT after scan", index, out, expected_after[index]);
       cycle;
+      registered_after[index] = out_r_low;
     end
     $display("outputs checked after scan: %0d, mismatches %0d", AFTER, section_errors);
+    section_errors = 0;
+    for (index = 0; index < AFTER; index = index + 1)
+      if (registered_after[index] !== expected_registered_after[index])
+        mismatch("OUT_R after scan", index, registered_after[index],
+                 expected_registered_after[index]);
+    $display("registered outputs checked after scan: %0d, mismatches %0d", AFTER, section_errors);
+
+    // Clear the output register while it holds 1 and before any clock edge. The clock runs
+    // during apply_reset and the top bit resets to 0, so a flop without reset would pass there.
+    for (index = 0; index < AFTER && out_r !== 1'b1; index = index + 1) cycle;
+    if (out_r !== 1'b1) begin
+      $display("FAIL OUT_R stayed low for %0d cycles, so its reset could not be checked", AFTER);
+      errors = errors + 1;
+    end else begin
+      reset_b = 0;
+      #(HALF / 4);
+      if (out_r !== 1'b0) begin
+        $display("FAIL OUT_R: got %b %0d ns after RESET_B fell, want 0 before the next clock edge",
+                 out_r, HALF / 4);
+        errors = errors + 1;
+      end else
+        $display("OUT_R cleared by RESET_B before the next clock edge");
+    end
 
     if (errors) begin
       $display("FAIL %0d mismatches", errors);

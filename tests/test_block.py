@@ -16,8 +16,9 @@ CASES = ROOT / "tests" / "cases" / "block"
 PRBS17 = ["--degree", "17", "--taps", "14", "--seed", "1", "--module", "prbs17"]
 
 sys.path.insert(0, str(BLOCK))
+import lfsr  # noqa: E402
 from model import Galois, LfsrError  # noqa: E402
-from simulate import STANDINS  # noqa: E402
+from simulate import cells_in, model_files  # noqa: E402
 
 # P(x) = 1 + x + x^3, seed 001: bit 0 takes bit 2, bit 1 takes bit 0 ^ bit 2, bit 2 takes bit 1,
 # and OUT is bit 2.
@@ -138,6 +139,7 @@ def test_generator_accepts_limits(tmp_path, args):
     ("library_no_inv2.toml", "uf_inv_2 is not in"),
     ("library_xor_z.toml", "uf_xor2_1 has pins"),
     ("library_garbled.toml", "can't read the cell list"),
+    ("library_dffr_no_reset.toml", "uf_tspc_dffr_1 has pins"),
     ("absent.toml", "can't read the cell list"),
 ])
 def test_generator_checks_library(tmp_path, library, cause):
@@ -145,6 +147,24 @@ def test_generator_checks_library(tmp_path, library, cause):
     result = run("lfsr.py", *THREE, "--library", CASES / library, "--out", out)
     assert result.returncode == 1 and cause in result.stderr
     assert not out.exists()
+
+
+def test_output_register_needs_every_role(monkeypatch):
+    # Add a flop with an enable to the output register without naming the enable's net.
+    monkeypatch.setitem(lfsr.REGISTER_FLOPS, "uf_tspc_edffr_1", {
+        "clock": "CLK", "data": "D", "enable": "DE", "reset": "RESET_B", "output": "Q"})
+    monkeypatch.setattr(lfsr, "OUTPUT_REGISTER", (
+        {"port": "OUT_E", "name": "held", "flop": "uf_tspc_edffr_1", "nets": {}},))
+    with pytest.raises(LfsrError, match="output register held: no net for the enable pin"):
+        lfsr.netlist(Galois(3, (1,), 1), "lfsr3", "uf_tspc_sdffr_1", "test")
+
+    # Name it, and the flop joins the register.
+    monkeypatch.setattr(lfsr, "OUTPUT_REGISTER", (
+        {"port": "OUT_E", "name": "held", "flop": "uf_tspc_edffr_1", "nets": {"enable": "SE"}},))
+    text = lfsr.netlist(Galois(3, (1,), 1), "lfsr3", "uf_tspc_sdffr_1", "test")
+    assert ("uf_tspc_edffr_1 held (.CLK(clock), .D(state2), .DE(SE), .RESET_B(RESET_B), "
+            ".Q(held_state));") in text
+    assert "module lfsr3 (CLK, RESET_B, SE, SI, OUT, SO, OUT_E);" in text
 
 
 def test_prbs17_committed_is_fresh(tmp_path):
@@ -159,13 +179,14 @@ def test_prbs17_structure():
     instances = re.findall(r"^\s*(?:\(\* keep \*\) )?(uf_\w+) (\w+) \((.*)\);$", text, re.M)
     cells = [cell for cell, _, _ in instances]
     library = tomllib.loads((ROOT / "cells" / "library.toml").read_text())["cell"]
-    row_logic = [name for name, cell in library.items()
-                 if cell.get("kind") in ("logic", "tie") and "ff" not in cell]
+    row_logic = [name for name, cell in library.items() if cell.get("kind") in ("logic", "tie")]
     print(f"row cells with logic: {' '.join(row_logic)}")
-    assert set(row_logic) <= set(cells)
+    assert {"uf_tspc_dffr_1", "uf_tspc_sdffr_1"} <= set(row_logic)
+    assert set(row_logic) <= set(cells), set(row_logic) - set(cells)
     assert cells.count("uf_tspc_sdffr_1") == 17
+    assert cells.count("uf_tspc_dffr_1") == 1
     assert cells.count("uf_xor2_1") == 1
-    assert re.search(r"^module prbs17 \(CLK, RESET_B, SE, SI, OUT, SO\);$", text, re.M)
+    assert re.search(r"^module prbs17 \(CLK, RESET_B, SE, SI, OUT, SO, OUT_R\);$", text, re.M)
 
     flops = [pins for cell, _, pins in instances if cell == "uf_tspc_sdffr_1"]
     assert all(".CLK(clock)" in pins and ".RESET_B(RESET_B)" in pins and ".SE(SE)" in pins
@@ -174,21 +195,21 @@ def test_prbs17_structure():
     assert "uf_inv_1 load_inverter0 (.A(state16), .Y(load0));" in text
     assert "uf_inv_1 scan_inverter0 (.A(SI), .Y(scan0));" in text
     assert "uf_inv_2 state_inverter0 (.A(stored0), .Y(state0));" in text
+    assert ("uf_tspc_dffr_1 out_register (.CLK(clock), .D(state16), .RESET_B(RESET_B), "
+            ".Q(out_register_state));") in text
+    assert ("uf_inv_1 out_register_stage (.A(out_register_state), .Y(out_register_inverted));"
+            in text)
+    assert "uf_inv_4 out_register_driver (.A(out_register_inverted), .Y(OUT_R));" in text
 
 
 def test_prbs17_lints_clean(tmp_path):
     verilator = shutil.which("verilator")
     assert verilator, "verilator is not on PATH"
-    standin = tmp_path / "uf_tspc_sdffr_1.v"
-    standin.write_text(STANDINS["uf_tspc_sdffr_1"].format(command="tests/test_block.py",
-                                                          models="verilog"))
-    models = [ROOT / "verilog" / f"{cell}.v" for cell in
-              ("uf_buf_1", "uf_buf_4", "uf_inv_1", "uf_inv_2", "uf_inv_4", "uf_tie_1",
-               "uf_xor2_1", "uf_tspc_sdffr_1")]
-    models = [path if path.exists() else standin for path in models]
+    netlist = BLOCK / "prbs17.v"
+    models = model_files(cells_in(netlist.read_text()), ROOT / "verilog", tmp_path)
     # Ignore specify blocks and the tie cell's open outputs, which are expected.
     command = [verilator, "--lint-only", "-Wall", "-Wno-SPECIFYIGN", "-Wno-PINCONNECTEMPTY",
-               "--top-module", "prbs17", str(BLOCK / "prbs17.v"), *map(str, models)]
+               "--top-module", "prbs17", str(netlist), *map(str, models)]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -204,6 +225,10 @@ def test_prbs17_testbench():
     assert "tb: outputs checked against the model: 1000, mismatches 0" in result.stdout
     assert "tb: period: 131071, model 131071" in result.stdout
     assert "tb: scan bits checked at SO: 68, mismatches 0" in result.stdout
+    assert ("tb: registered outputs checked against the model one cycle late: 1000, mismatches 0"
+            in result.stdout)
+    assert "tb: registered outputs checked after scan: 68, mismatches 0" in result.stdout
+    assert "tb: OUT_R cleared by RESET_B before the next clock edge" in result.stdout
 
 
 def test_three_bit_hand_worked(tmp_path):
@@ -235,6 +260,38 @@ def test_seed_all_zero_fails(tmp_path):
     assert "tb: FAIL SO bit 16: got 0, model 1" in result.stdout
     assert "tb: scan bits checked at SO: 68, mismatches 1" in result.stdout
     assert "the testbench failed" in result.stderr
+
+
+def output_register_fault(tmp_path, old, new):
+    """A copy of prbs17.v in tmp_path with one edit to the output register."""
+    text = (BLOCK / "prbs17.v").read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / "prbs17.v"
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+def test_output_register_without_reset_fails(tmp_path):
+    copy = output_register_fault(
+        tmp_path, ".D(state16), .RESET_B(RESET_B), .Q(out_register_state)",
+        ".D(state16), .RESET_B(1'b1), .Q(out_register_state)")
+    result = simulate(tmp_path, copy, PRBS17)
+    assert result.returncode == 1
+    assert "tb: FAIL OUT_R: got 1 12 ns after RESET_B fell, want 0" in result.stdout
+    assert "the testbench failed" in result.stderr
+
+
+def test_output_register_on_falling_edge_fails(tmp_path):
+    # Clock the output register through an inverter in the copy.
+    copy = output_register_fault(
+        tmp_path, "  uf_tspc_dffr_1 out_register (.CLK(clock),",
+        "  uf_inv_1 clock_inverter (.A(clock), .Y(clock_inverted));\n"
+        "  uf_tspc_dffr_1 out_register (.CLK(clock_inverted),")
+    result = simulate(tmp_path, copy, PRBS17)
+    assert result.returncode == 1
+    assert "tb: FAIL OUT_R bit 16: got 1, model 0" in result.stdout
+    assert "tb: FAIL OUT_R after scan bit 1: got 1, model 0" in result.stdout
+    assert "tb: outputs checked against the model: 1000, mismatches 0" in result.stdout
 
 
 def test_period_past_model_fails(tmp_path):
