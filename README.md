@@ -9,11 +9,15 @@ The library built with it today holds these cells.
 | uf_inv_1, uf_inv_2, uf_inv_4 | inverter, Y = !A | 1.44, 2.40, 4.32 um |
 | uf_buf_1, uf_buf_4 | buffer, Y = A (uf_buf_4 is also the clock-tree buffer) | 2.40, 5.28 um |
 | uf_xor2_1 | pass-transistor XOR, Y = A ^ B | 4.32 um |
+| uf_tspc_dffr_1 | TSPC D flip-flop, rising edge, asynchronous active-low reset | 9.12 um |
+| uf_tspc_sdffr_1 | mux-D scan version of uf_tspc_dffr_1 (SE, SI) | 17.76 um |
 | uf_tie_1 | tie-high (HI) and tie-low (LO) outputs | 2.40 um |
 | uf_tap_1 | well and substrate tap for the tapless cells | 0.96 um |
 | uf_fill_1, uf_fill_2, uf_fill_4, uf_fill_8 | fill | 0.48 to 3.84 um |
 
-The Liberty files lib/utfold_tt.lib (tt, 3.3 V, 25 C) and lib/utfold_ss.lib (ss, 3.0 V, 100 C) time every cell above that has an output. The TSPC latches and flip-flops are planned. Each one that is not built yet is listed in signoff/pending with its reason.
+The Liberty files lib/utfold_tt.lib (tt, 3.3 V, 25 C) and lib/utfold_ss.lib (ss, 3.0 V, 100 C) time the cells above that have an output. The TSPC latch, the set, enable and scan-enable flops and the static scan flop are planned. Each cell, row or part that is not built yet is listed in signoff/pending with its reason.
+
+The 17-bit Galois PRBS block in block/ (block/prbs17.v, written by block/lfsr.py) uses every row cell and is placed and routed by OpenROAD flow scripts on the project's platform in block/platform/utfold.
 
 ## Commands
 
@@ -24,7 +28,7 @@ You need two commands. Both set up a Python virtual environment in `.venv` on fi
 | `make` | builds every cell into build/ (GDS, LEF, CDL, Verilog) |
 | `make test` | runs the unit tests, builds and characterises the cells, and runs the whole `signoff run signoff/utfold.toml` |
 
-`make lib` extracts the cells with `signoff extract` and characterises them with ngspice into build/lib/. `make views` copies the built LEF, Verilog and Liberty over the committed views in lef/, verilog/ and lib/, which `signoff run` compares with a fresh build. The Verilog models take their specify delays from the committed Liberty, so run `make views` a second time after the Liberty changes.
+`make block` regenerates the PRBS netlist and places and routes it into build/block/. `make lib` extracts the cells with `signoff extract` and characterises them with ngspice into build/lib/. `make views` copies the built LEF, Verilog and Liberty over the committed views in lef/, verilog/ and lib/, which `signoff run` compares with a fresh build. The Verilog models take their specify delays from the committed Liberty, so run `make views` a second time after the Liberty changes.
 
 ## Required tools
 
@@ -43,5 +47,7 @@ pyproject.toml pins the direct dependencies: laygo2, gdstk, networkx, liberty-pa
 | doc/cells.rst | cell topologies, sizes and how they were chosen |
 | doc/design_review.rst | the findings of the design reviews and what covers each |
 | doc/characterise.rst | how the Liberty files are made |
+| doc/clock.rst | the clock costs, the clock bench and the planted clock-cost fault |
+| doc/block.rst | the PRBS block, its platform and its results |
 | doc/signoff.rst | what `signoff run` checks here and what is still open |
 | doc/budget.rst | measured run times |
