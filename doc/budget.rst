@@ -2,13 +2,13 @@ Run times
 =========
 
 Budgets are measured on 2 cores. The CI run below is one ``bash .ci/run`` on
-a fresh clone of commit 3f1fee5 on 2026-12-20, with an empty HOME, a clean
+a fresh clone of commit 3f43be4 on 2026-12-20, with an empty HOME, a clean
 environment, a copy of shared/ beside the clone, and the process held to two
-processors (``taskset -c 0,1``, so ``nproc`` printed 2). It built the virtual
+processors (``taskset -c 6,7``, so ``nproc`` printed 2). It built the virtual
 environment from requirements.lock, ran the unit tests, built, extracted and
-characterised the twelve cells and ran the whole ``signoff run``, which ended
-SIGNOFF OPEN. The times are the ones that ``.ci/run``, the characteriser and
-the Makefile print.
+characterised the cells, and ran the whole ``signoff run`` with its four fault
+reruns, which ended SIGNOFF OPEN. The times are the ones that ``.ci/run``,
+the characteriser and the Makefile print.
 
 .. list-table::
    :header-rows: 1
@@ -18,24 +18,25 @@ the Makefile print.
      - measured
      - budget
    * - ``.ci/run``, whole (``make test``, venv set-up included)
-     - 438 s
+     - 1,085 s
      - 60 minutes
-   * - unit tests (pytest, 365 tests)
-     - 82 s
+   * - unit tests (pytest, 505 tests)
+     - 210 s
      -
-   * - characterisation of the seven timed cells at tt and ss (34 tables,
-       2 workers)
-     - 274 s
+   * - characterisation of the eight timed cells, uf_tspc_dffr_1 included,
+       at tt and ss (58 tables, 2 workers)
+     - 661 s
      - 15 minutes
-   * - ``signoff run signoff/utfold.toml``, whole
-     - 23 s
+   * - ``signoff run signoff/utfold.toml``, whole, with the fault reruns
+     - 148 s
      - 30 minutes
    * - ``nproc``
      - 2
      -
 
-The same characterisation took 67.6 s on 8 workers on 2026-12-19, in the
-working tree of the same cells (``make views``).
+uf_tspc_dffr_1's own tables took 736.7 s of worker time in a separate 2-worker
+run of the same day, about 368 s of wall time. The uf_tspc_sdffr_1 is not
+characterised yet, so its share of the 15 minutes is not measured.
 
 utfold's own time is the median of five counted runs after one warm-up,
 pinned to one core, timed as whole processes, on 2026-12-20 at commit
@@ -81,10 +82,19 @@ and its plotting package, measured alone with
        model in the cost)
      - 2.16 s
      - 10 s for a 40-transistor flop
+   * - ``python -m utfold build uf_tspc_dffr_1``, at commit 3f43be4
+     - 3.05 s
+     -
+   * - ``python -m utfold build uf_tspc_sdffr_1`` (26 transistors), at
+       commit 3f43be4
+     - 8.35 s
+     - 10 s for a 40-transistor flop
    * - ``python -c "import utfold.build"``
      - 0.79 s
      -
 
 No flop of 40 transistors is built yet, so that budget is not measured. The
-largest flop built, uf_tspc_dffr_1, takes 2.16 s, most of it in the search for
-column orders and in pricing each candidate with the clock model.
+largest flop built, uf_tspc_sdffr_1 with 26 transistors, takes 8.35 s, most of
+it in routing: the first candidate orders fail to route and each is tried
+with up to 12 net orders before the next is taken. A 40-transistor flop is
+likely to exceed 10 s with the router as it is.
