@@ -4,11 +4,11 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := uf_inv_1 uf_inv_2 uf_inv_4 uf_buf_1 uf_buf_4 uf_xor2_1 uf_tie_1 uf_tspc_dffr_1 uf_tspc_sdffr_1 uf_tap_1 uf_fill_1 uf_fill_2 uf_fill_4 uf_fill_8
-TIMED := uf_inv_1 uf_inv_2 uf_inv_4 uf_buf_1 uf_buf_4 uf_xor2_1 uf_tie_1 uf_tspc_dffr_1
+TIMED := uf_inv_1 uf_inv_2 uf_inv_4 uf_buf_1 uf_buf_4 uf_xor2_1 uf_tie_1 uf_tspc_dffr_1 uf_tspc_sdffr_1
 
 .PHONY: all cells extract lib views block signoff test unit clean
 
-all: cells
+all: cells block
 
 $(VENV)/ready: pyproject.toml requirements.lock
 	$(PYTHON) -m venv $(VENV)
@@ -39,7 +39,7 @@ block: cells
 	$(PY) block/lfsr.py --degree 17 --taps 14 --seed 0x00001 --module prbs17 --out build/prbs/prbs17.v
 	block/flow.sh
 
-signoff: lib
+signoff: lib block
 	@start=$$(date +%s); status=0; signoff run signoff/utfold.toml || status=$$?; \
 	echo "signoff run: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
