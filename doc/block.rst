@@ -7,13 +7,63 @@ library's test vehicle: ``block/prbs17.v`` instantiates every row cell, and
 the block is placed and routed by OpenROAD flow scripts on the project's own
 platform, so that ``signoff run`` can check the cells in a real layout.
 
-``block/prbs17.v`` is a structural netlist that ``block/lfsr.py`` writes. Its
-17 flops are uf_tspc_sdffr_1 cells, which form a scan chain and share an
-asynchronous active-low reset. Bit 0 is stored inverted (an inverter on its D
-and on its Q), so reset gives the state 0x00001 and not the all-zero state in
-which the register locks. A uf_xor2_1 forms the feedback into bit 14, a
-uf_buf_4 drives the clock tree, and uf_tie_1 is placed although no input
-needs a constant yet.
+``block/prbs17.v`` is a structural netlist that ``block/lfsr.py`` writes::
+
+    python block/lfsr.py --degree 17 --taps 14 --seed 0x00001 --module prbs17 --out block/prbs17.v
+
+Its 17 flops are uf_tspc_sdffr_1 cells, which form a scan chain and share an
+asynchronous active-low reset. Bit 0 is stored inverted (an inverter on its
+D, its SI and its Q), so reset gives the state 0x00001 and not the all-zero
+state in which the register locks. A uf_xor2_1 forms the feedback into bit
+14, and a uf_buf_4 drives the clock. An output register on uf_tspc_dffr_1
+takes bit 16 on the same clock and reset, so that the block also places the
+reset flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 35 35
+
+   * - cell
+     - count
+     - instances
+     - use
+   * - uf_tspc_sdffr_1
+     - 17
+     - ``bit0`` to ``bit16``
+     - register and scan chain
+   * - uf_tspc_dffr_1
+     - 1
+     - ``out_register``
+     - output register of OUT_R
+   * - uf_xor2_1
+     - 1
+     - ``tap14``
+     - feedback into bit 14
+   * - uf_inv_1
+     - 4
+     - ``load_inverter0``, ``scan_inverter0``, ``out_stage``,
+       ``out_register_stage``
+     - D and SI of the inverted bit 0, first stage of OUT and OUT_R
+   * - uf_inv_2
+     - 1
+     - ``state_inverter0``
+     - Q of the inverted bit 0
+   * - uf_inv_4
+     - 2
+     - ``out_driver``, ``out_register_driver``
+     - drivers of OUT and OUT_R
+   * - uf_buf_1
+     - 1
+     - ``scan_out_buffer``
+     - driver of SO
+   * - uf_buf_4
+     - 1
+     - ``clock_buffer``
+     - clock
+   * - uf_tie_1
+     - 1
+     - ``tie``
+     - none, both outputs open
 
 .. list-table::
    :header-rows: 1
@@ -40,10 +90,56 @@ needs a constant yet.
    * - SO
      - output
      - scan data out of bit 16, driven by uf_buf_1
+   * - OUT_R
+     - output
+     - OUT registered by uf_tspc_dffr_1, one cycle late, driven by uf_inv_1
+       and uf_inv_4. It is 0 from reset until the first rising clock edge
+       after RESET_B rises.
 
-uf_tspc_sdffr_1 has no LEF, GDS or Liberty yet, so ``block/prbs17.v`` can't
-go through the flow today. The platform and the flow were brought up on a
-stand-in netlist, described under `Results`_.
+No input needs a constant, so the tie cell drives nothing. It is placed so
+that the block holds every row cell of the library, and the flow keeps it as
+the Tie cell section below describes.
+
+Testbench
+---------
+
+``block/simulate.py`` runs ``block/tb_prbs17.v`` in Icarus Verilog on the
+netlist and the cells' Verilog models in ``verilog/``, with their specify
+delays, and compares the outputs with the Python model in
+``block/model.py``::
+
+    python block/simulate.py block/prbs17.v --degree 17 --taps 14 --seed 1 --module prbs17
+
+Every cell of the netlist, the scan flop included, now has its own model, so
+the testbench no longer writes a behavioural stand-in for uf_tspc_sdffr_1.
+The testbench drives the inputs and samples OUT and SO after the falling
+clock edge. It prints a count for each of the checks below and ends with
+PASS or FAIL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - check
+     - expected
+   * - OUT after reset
+     - the first 1,000 outputs of the model, and a period of 131,071
+   * - SO in scan mode
+     - 68 bits, the reset state followed by the scan pattern shifted in at SI
+   * - OUT after scan
+     - 68 outputs of the model, started from the state loaded by scan
+   * - OUT_R over the same cycles
+     - OUT one cycle late, and 0 until the first rising edge after RESET_B
+       rises, over the 1,000 cycles after reset and the 68 after scan
+   * - OUT_R on reset
+     - 0 within 12 ns of RESET_B falling, before the next clock edge, from a
+       stored 1
+
+OUT_R is sampled a quarter period after the falling edge, halfway to the
+rising edge, because only there does a flop on the falling edge differ from
+the output register. ``tests/test_block.py`` runs the testbench on the
+committed netlist and also on faulty copies, among them an output register
+without reset and one on the falling edge, which must fail.
 
 Platform
 --------
@@ -213,11 +309,40 @@ fixed at 1, and leaves these files:
 The flow keeps the netlist's cells as written. Timing-driven global
 placement is off, because it starts by removing buffers, and ports are not
 buffered. The resizer can still add buffers where a net breaks a slew or
-capacitance limit, and CTS can clone an inverter in the clock's path.
+capacitance limit, and CTS adds its own buffers and dummy loads. In the run
+under `Results`_, CTS added three uf_buf_4 and one uf_inv_1 as a dummy load,
+and the repair after global routing put one uf_buf_4 on SE for a slew
+violation.
 
 The script also exports ``OMP_WAIT_POLICY=PASSIVE``. On a loaded machine the
 OpenMP threads of global placement otherwise spin while they wait, and
 placing the 15 cells of the stand-in took 43 s instead of 0.3 s.
+
+Tie cell
+~~~~~~~~
+
+The tie cell drives nothing, so the flow's dead-logic pass in floorplan
+would remove it. ``block/config.mk`` therefore runs two scripts around
+floorplan:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - script
+     - flow variable
+     - action
+   * - ``block/keep_tie.tcl``
+     - ``PRE_FLOORPLAN_TCL``
+     - marks every uf_tie_1 don't-touch, so that it survives the dead-logic
+       pass
+   * - ``block/release_tie.tcl``
+     - ``POST_FLOORPLAN_TCL``
+     - clears the mark again after floorplan
+
+The mark is cleared so that the power grid's global connections reach the
+tie's supply pins. Before the release was added, the LVS of signoff's routed
+check found the tie's supplies unconnected.
 
 Timing and power
 ~~~~~~~~~~~~~~~~
@@ -251,66 +376,120 @@ judged there.
 Results
 -------
 
-The stand-in netlist has 15 cells and no flop: uf_tie_1, five uf_xor2_1,
-two uf_inv_1, two uf_inv_2, one uf_inv_4, two uf_buf_1 and two uf_buf_4,
-wired between the block's ports. CLK drives a uf_buf_4 whose output enters a
-uf_xor2_1, so the stand-in's worst path runs from the falling edge of CLK to
-SO. Its figures test the flow, not the block.
-
-The stand-in was run on 2026-12-20 on two cores (``taskset -c 0,1``, so
-``nproc`` gave 2) with ``block/flow.sh build/standin/prbs17.v``. The Liberty
-files of that run were copies of ``lib/utfold_tt.lib`` and
-``lib/utfold_ss.lib`` in which the power template's ``variable_1`` reads
-``input_transition_time`` in place of ``input_net_transition``, passed with
-``LIBERTY_DIR``. With the committed files, OpenROAD crashes in ``report_power``
-at the end of the floorplan stage (OpenSTA says "unsupported table axes" for
-the power tables), and CTS stops on the same error.
+The figures below come from the run of 2026-12-20 at 02:25 UTC, in which
+``block/flow.sh`` ran on 8 cores on the working tree that became commit
+d8faec0, with the committed Liberty files. The area, cell counts and timing
+are those of ``build/block/report_tt.txt`` and ``report_ss.txt``, and the tap
+columns and routing come from ``build/block/flow.log``. A 2-core timing of
+the block has not been made, so the flow's time on 2 cores against the
+5-minute budget is not known yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 25 30
+   :widths: 45 55
 
    * - figure
      - value
-     - run
+   * - flow to the final GDS
+     - 52 s on 8 cores
    * - die
-     - 26.86 x 26.86 um
-     - stand-in, 2 cores
+     - 63.01 x 63.01 um (3,970.3 um2)
    * - core
-     - 22.08 x 20.35 um (5 rows)
-     - stand-in, 2 cores
-   * - cell area, taps included
-     - 229 um2, 51% of the core
-     - stand-in, 2 cores
-   * - instances
-     - 15 logic, 5 uf_tap_1, 27 fill (3, 9, 7 and 8 of uf_fill_1, _2, _4
-       and _8)
-     - stand-in, 2 cores
+     - 58.56 x 52.91 um (3,098.4 um2), 13 rows of 122 sites
+   * - instances, taps and fill included
+     - 225
    * - tap columns
-     - one, 10.56 um from the row start
-     - stand-in, 2 cores
+     - three, at 0.96, 28.80 and 56.64 um from the row start, 39 uf_tap_1
+       in 13 rows
    * - detailed routing
      - 0 violations
-     - stand-in, 2 cores
-   * - highest clock frequency, tt
-     - 159.5 MHz (6.269 ns)
-     - stand-in, ``report_tt.txt``
-   * - highest clock frequency, ss
-     - 140.6 MHz (7.115 ns)
-     - stand-in, ``report_ss.txt``
-   * - power at 10 ns, tt
-     - 176.3 uW
-     - stand-in, ``report_tt.txt``
-   * - power at 10 ns, ss
-     - 143.1 uW
-     - stand-in, ``report_ss.txt``
-   * - flow to the final GDS
-     - 59 s (budget 5 minutes)
-     - stand-in, 2 cores
-   * - ``signoff run --only routed``
-     - PASS, 15 of 15 items: every row cell used as drawn, LVS 64 devices
-       match, no Magic or KLayout DRC violation
-     - stand-in, on the 2-core run's database and GDS
+   * - antenna check after routing
+     - 0 net and 0 pin violations
 
-The same netlist run on eight cores gave the same database at every stage
-(the flow's log prints a hash of each), in 36 s.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - cell
+     - count
+     - note
+   * - uf_tspc_sdffr_1
+     - 17
+     -
+   * - uf_tspc_dffr_1
+     - 1
+     -
+   * - uf_xor2_1
+     - 1
+     -
+   * - uf_inv_1
+     - 5
+     - 4 from the netlist, 1 dummy load from CTS
+   * - uf_inv_2
+     - 1
+     -
+   * - uf_inv_4
+     - 2
+     -
+   * - uf_buf_1
+     - 1
+     -
+   * - uf_buf_4
+     - 5
+     - 1 from the netlist, 3 from CTS, 1 on SE from the repair after global
+       routing
+   * - uf_tie_1
+     - 1
+     -
+   * - uf_tap_1
+     - 39
+     -
+   * - uf_fill_1, uf_fill_2, uf_fill_4, uf_fill_8
+     - 20, 46, 13, 73
+     -
+
+Timing and power are given at the 10 ns period of ``block/constraint.sdc``,
+and the power with an activity of 0.1 on every input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - tt
+     - ss
+   * - worst setup slack at 10 ns
+     - 6.240 ns
+     - 5.564 ns
+   * - shortest period
+     - 3.760 ns
+     - 4.437 ns
+   * - highest clock frequency
+     - 265.9 MHz
+     - 225.4 MHz
+   * - power at 10 ns
+     - 818.8 uW
+     - 666.7 uW
+
+At both corners the worst path runs from the clock of ``bit16`` through
+``out_stage`` and ``out_driver`` to OUT, against the output delay of 2 ns,
+and it also sets the shortest period. At tt the flop's clock arrives 0.81 ns
+after CLK, through ``clock_buffer`` and two CTS buffers. The recovery of
+RESET_B at ``bit3`` is the next path and keeps 1.57 ns (tt) and 2.26 ns (ss)
+at the shortest period.
+
+In the ``signoff run signoff/utfold.toml`` on the same working tree, the
+routed check printed "PASS routed 17 of 17 items passed". The block uses
+every row cell as now drawn (14 cells), its LVS matches, and neither Magic's
+nor KLayout's DRC finds a violation.
+
+History of the stand-in
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The platform and the flow were brought up before uf_tspc_sdffr_1 was built,
+on a stand-in netlist of 15 cells and no flop, wired between the block's
+ports. Its figures tested the flow, not the block. On 2026-12-20 it ran on
+two cores (``taskset -c 0,1``, so ``nproc`` gave 2) with
+``block/flow.sh build/standin/prbs17.v`` and took 59 s to the final GDS, on
+patched copies of the Liberty files, because OpenSTA refused the power
+templates of ``lib/`` until they read ``input_transition_time``.

@@ -35,8 +35,11 @@ the characteriser and the Makefile print.
      -
 
 uf_tspc_dffr_1's own tables took 736.7 s of worker time in a separate 2-worker
-run of the same day, about 368 s of wall time. The uf_tspc_sdffr_1 is not
-characterised yet, so its share of the 15 minutes is not measured.
+run of the same day, about 368 s of wall time. The run above came before
+uf_tspc_sdffr_1 was characterised. The scan flop alone took 2,252.5 s on 2
+workers on a loaded machine and 608.8 s on 8 workers, so the whole library no
+longer fits the 15 minutes on 2 cores. This miss stands in ``signoff/pending``
+as ``plan:budget:characterise``.
 
 utfold's own time is the median of five counted runs after one warm-up,
 pinned to one core, timed as whole processes, on 2026-12-20 at commit

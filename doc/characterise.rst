@@ -15,8 +15,8 @@ You normally run it through the Makefile::
 
     make lib
 
-This builds the cells, extracts the eight cells that it characterises (the
-seven combinational and tie cells and uf_tspc_dffr_1) with
+This builds the cells, extracts the nine cells that it characterises (the
+seven combinational and tie cells, uf_tspc_dffr_1 and uf_tspc_sdffr_1) with
 ``signoff extract``, and writes ``build/lib/utfold_tt.lib`` and
 ``build/lib/utfold_ss.lib``. ``make views`` copies them over the committed
 files in ``lib/``. While you work on a cell, you can call the command
@@ -179,10 +179,11 @@ simulation rather than to loading models.
 Work is queued by table, not by cell, so the largest cell does not set the
 wall time. The queue holds one arc job for each input, output and side state
 at each corner, one static job for each cell at each corner, and one
-stand-in job at each corner. A flop adds twelve jobs at each corner, one for
-each of its tables (see Flops below), and these are queued first because they
-take longest. The eight cells of ``make lib`` make 58 jobs, 29 at each corner,
-of which 12 at each corner are uf_tspc_dffr_1's. A pool of workers, as many as
+stand-in job at each corner. A flop adds one job for each of its tables at
+each corner (see Flops below), twelve for uf_tspc_dffr_1 and 24 for
+uf_tspc_sdffr_1, and these are queued first because they take longest. The
+nine cells of ``make lib`` make 106 jobs, 53 at each corner. A pool of
+workers, as many as
 the processors that ``nproc`` reports unless ``--jobs`` sets the number, takes
 jobs from the queue. Each worker runs one ngspice process at a time, and every
 deck sets ``num_threads=1``.
@@ -309,12 +310,97 @@ Tables
        levels (CLK), the clock phases (D) and the stored level in either
        clock phase (RESET_B)
    * - ``leakage_power``
-     - each of the eight input states with its ``when``, from a settled
-       transient (see Leakage below). ``cell_leakage_power`` is the mean.
+     - every input state with its ``when`` (eight for uf_tspc_dffr_1), from a
+       settled transient (see Leakage below). ``cell_leakage_power`` is the
+       mean.
 
 The constraint tables are taken with D and RESET_B edges of 0.25 ns (the
 middle slew) and 15 fF on Q (the middle load), and the header of each Liberty
 file states these conditions and the failure points below.
+
+Several data pins
+~~~~~~~~~~~~~~~~~
+
+The scan flop uf_tspc_sdffr_1 stores ``(SE & SI) | (!SE & D)``, so its
+``next_state`` reads three data pins. For each data pin the characteriser
+lists the side states, the levels of the other data pins, in which that pin
+moves ``next_state``. A pin that moves it in one sense only is taken in the
+first such side state. A select pin moves it both ways, so it is taken in
+the first side state of each sense, and the greater value at each clock slew
+is written. A constraint carries a ``when`` where one term covers every side
+state in which the pin moves ``next_state``, and none otherwise. A note in
+the cell gives the side states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 50 35
+
+   * - pin
+     - side state of setup and hold
+     - ``when``
+   * - D
+     - SE and SI low
+     - ``!SE``
+   * - SI
+     - SE high, D low
+     - ``SE``
+   * - SE
+     - D low and SI high, and D high and SI low
+     - none, the greater of the two
+
+The first data pin that moves the state in one sense is the main pin (D of
+the scan flop). The clock-to-Q, clear, pulse-width and recovery and removal
+runs store each level through it, with the other data pins low, so the
+scan flop's clock-to-Q table is taken with SE and SI low. The pin runs cover
+every state:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Liberty entry
+     - groups of uf_tspc_sdffr_1
+   * - internal power of CLK
+     - one for each of the 8 states of D, SE and SI, each with its ``when``
+   * - internal power of D, SE and SI
+     - one for each clock level and each state of the other two data pins,
+       8 for each pin
+   * - ``capacitance`` of D, SE and SI
+     - the greatest over the clock phases and the states of the other data
+       pins
+   * - ``leakage_power``
+     - 32 input states
+
+Setup and hold of the scan flop take 16 jobs at each corner, 4 for D, 4 for
+SI and 8 for SE. With recovery, removal, three pulse widths, clear,
+clock-to-Q and the pin job, the cell has 24 jobs at each corner.
+
+The characteriser refuses a ``next_state`` that it can't store a chosen
+level through. Each form below stops the command with a message that names
+the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - ``next_state``
+     - refused because
+   * - ``(SE & SI) | (!SE & IQ)``
+     - it reads the state, as an enable flop's would
+   * - ``(SE & SI) | (!SE & D) | CLK``
+     - it reads the clock
+   * - ``(SE & SI) | (!SE & D) | !RESET_B``
+     - it reads the clear
+   * - ``D | (SI & !SI) | (SE & !SE)``
+     - SE never moves it
+   * - ``D ^ SE ^ SI``
+     - no data pin moves it in one sense only
+   * - ``D | SI``
+     - the input SE is neither clock, data nor clear
+   * - ``1``
+     - it reads no data pin
+   * - empty, unbalanced or naming a pin that the cell lacks
+     - it can't be read
 
 Failure points
 ~~~~~~~~~~~~~~
@@ -387,8 +473,9 @@ Leakage
 ~~~~~~~
 
 A TSPC flop whose clock is low has floating nodes, so a DC operating point
-leaves them at arbitrary levels (finding m5). Each of the eight input states
-is therefore reached by a transient at gmin 1e-15. The clock rises to store
+leaves them at arbitrary levels (finding m5). Every input state (8 of
+uf_tspc_dffr_1, 32 of uf_tspc_sdffr_1) is therefore reached by a transient at
+gmin 1e-15. The clock rises to store
 D, falls again where the state has CLK low, and RESET_B falls where the state
 asserts it. The run goes on for 20 us after the last edge, and the leakage is
 the power of every source, inputs included, averaged over the last 100 ns.
@@ -499,14 +586,66 @@ which wrote the committed files, the 60 constraint points took 555 search
 samples, 9.3 a point on average, besides one reference sample for each point
 of setup, hold and recovery.
 
-Flops not characterised yet
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The scan flop in signoff
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The mux-D scan flop uf_tspc_sdffr_1 is not characterised yet. Its
-``next_state``, ``(SE & SI) | (!SE & D)``, reads three data pins, and
-``make lib`` leaves the cell out, so the committed Liberty files have no
-entry for it and its Verilog model has no specify block. It stands in the
-pending list as ``plan:sdffr-models``.
+uf_tspc_sdffr_1 was signed off on 2026-12-20 by a ``signoff run`` on a
+scratch configuration with the same Liberty files as are committed. Its
+liberty and logic checks passed. The arcs check failed seven items of the
+scan flop, each a listed miss in the pending list:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 40
+
+   * - item
+     - Liberty
+     - signoff
+     - cause
+   * - leakage at ss when ``!CLK&D&RESET_B&SE&SI``
+     - 229.1 pW
+     - 332.4 pW at gmin 1e-15
+     - signoff takes a clock-low state from a DC operating point, as for
+       uf_tspc_dffr_1 (a ``tool:`` entry)
+   * - removal at tt, 70 ps
+     - -26.56 ps
+     - still fails at -15.88 ps
+     - the table releases RESET_B with a fixed 0.25 ns edge, while signoff
+       uses the clock's slew at the grid point
+   * - removal at ss, 20 ps
+     - -53.01 ps
+     - still fails at -37.41 ps
+     - as at tt
+   * - rising clock-to-Q at tt, 800 ps, 1.5 fF
+     - 334.4 ps
+     - 360.5 ps
+     - not traced
+   * - rising clock-to-Q at tt, 2.5 ns, 1.5 fF
+     - 124.2 ps
+     - 170.6 ps
+     - not traced
+   * - rising clock-to-Q at ss, 250 ps, 1.5 fF
+     - 413.6 ps
+     - 439.9 ps
+     - not traced
+   * - rising clock-to-Q at ss, 2.5 ns, 1.5 fF
+     - 478.5 ps
+     - 541.2 ps
+     - not traced
+
+A probe of the removal with the RESET_B edge equal to the clock edge gave
+-14.17 ps at tt and -20.61 ps at ss, in agreement with signoff. Changing the
+definition would move the tables of uf_tspc_dffr_1 as well, and was not
+done. The four clock-to-Q points lie at sharp bends of the rising table, and
+there the table is 6 to 27% faster than signoff's ngspice. signoff simulates
+them with SE and SI high, its slowest side state, while the table is taken
+through D with SE and SI low. A probe of the characteriser through SI came
+within 6 ps of its D figure, and the cause has not been traced.
+
+The scan flop alone took 2,252.5 s on 2 workers, on a loaded machine, and
+608.8 s on 8 workers, both on 2026-12-20. The library with it therefore no
+longer fits the budget of 15 minutes on 2 cores, and the miss stands in the
+pending list as ``plan:budget:characterise``.
 
 Identical runs
 --------------
@@ -587,8 +726,7 @@ Options
    * - ``CELL ...``
      - every logic and tie cell whose GDS is in ``build/gds``
      - the cells to characterise; the command prints each cell that it leaves
-       out, with the reason. The default takes uf_tspc_sdffr_1 once it is
-       built, so name the cells as ``make lib`` does.
+       out, with the reason
    * - ``--corner NAME``
      - every corner of the limits file
      - a corner to run; repeat it for more than one
@@ -705,8 +843,9 @@ of uf_tspc_dffr_1 holds:
      $width(negedge RESET_B, 0.229);
    endspecify
 
-Cells without a timing arc (uf_tie_1, the tap and the fill cells, and
-uf_tspc_sdffr_1 until it is characterised) keep the model that ``python -m
+The model of uf_tspc_sdffr_1 stores ``(SE & SI) | (~SE & D)`` and holds a
+``$setuphold`` for each edge of D, SE and SI. Cells without a timing arc
+(uf_tie_1, the tap and the fill cells) keep the model that ``python -m
 utfold build`` writes. ``make cells`` runs the command on the committed tt
 Liberty after every build, so after the Liberty changes you must run ``make
 views`` a second time to bring the models in line.
@@ -817,7 +956,10 @@ must fail at the end of its range. The tests without ngspice cover the search
 range), the judgement of a sample, the known level clocked in first, the
 20 ps grid, the leakage settling check, the limits of a stimulus, the reading
 of the ``ff`` table, and the side states, ``when`` conditions and specify
-checks of a flop with several data pins. In
+checks of a flop with several data pins. One more ngspice test runs the
+setup of D rising on the schematic of uf_tspc_sdffr_1 with the select
+swapped in ``next_state``, and expects the run to fail because Q never takes
+its level. In
 ``test_level_lost_in_the_tail_fails_the_sample`` Q arrives exactly on the
 reference delay and is lost before the end of the phase, and the sample must
 fail and run its tail at a 10 ns step. ``tests/test_liberty.py`` checks the

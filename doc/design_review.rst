@@ -66,16 +66,17 @@ Findings of the design review
        on its Q, so reset gives 0...01. It stays inverted after the set flops
        exist, because no set flop has an enable (T1). The enable joins the
        block with uf_tspc_sedffr_1 (S5).
-     - ``block/lfsr.py`` writes ``block/prbs17.v`` with bit 0 stored
-       inverted (an inverter on its D, its SI and its Q), and
-       ``tests/test_block.py`` runs the Icarus testbench on the cells'
-       Verilog models: the first 1,000 outputs after reset and the period of
+     - In the scan-flop and block part. ``block/lfsr.py`` writes
+       ``block/prbs17.v`` with bit 0 stored inverted (an inverter on its D,
+       its SI and its Q), and ``tests/test_block.py`` runs the Icarus
+       testbench on the cells' Verilog models, uf_tspc_sdffr_1's own model
+       included: the first 1,000 outputs after reset and the period of
        131,071 against the Python model in ``block/model.py``, a scan shift,
-       and a copy with an all-zero seed, which must fail. Until
-       uf_tspc_sdffr_1 has a Verilog model the testbench uses a behavioural
-       stand-in for it and says so. The enable and the seeded bit on
-       uf_tspc_sedffr_1 wait for the core-cell part (``review:S5`` and
-       ``review:T1``).
+       the output register OUT_R one cycle late and cleared by reset, and a
+       copy with an all-zero seed, which must fail. The block is placed and
+       routed by ``block/flow.sh`` and passes signoff's routed check (the
+       Results section of :doc:`block`). The enable and the seeded bit on uf_tspc_sedffr_1 wait
+       for the core-cell part (``review:S5`` and ``review:T1``).
    * - R2
      - serious
      - hvntm drawn around each N+ diffusion leaves gaps narrower than
@@ -95,8 +96,10 @@ Findings of the design review
      - Signoff's abutment check on every pair of the fourteen row cells,
        the two flops included, in every flip, signoff's drc check, and
        ``tests/test_edges.py``, which holds each cell's 0.6 um side strips to
-       the template's. The routed block is not built yet and comes with the
-       scan-flop and block part.
+       the template's. In the scan-flop and block part, signoff's routed
+       check runs Magic's and KLayout's DRC on the routed block, and both
+       found no violation in the run that the Results section of
+       :doc:`block` gives.
    * - R3
      - serious
      - ngspice's default gmin across a junction is larger than the off
@@ -157,7 +160,11 @@ Findings of the design review
        search samples, 9.3 a point against the six of the estimate. The whole
        library with uf_tspc_dffr_1 took 638.6 s on 2 workers
        (``taskset -c 0,1``), inside the 15-minute budget, and 201.9 s on 8.
-       The 5 us tail of S1 runs at a 10 ns step.
+       The 5 us tail of S1 runs at a 10 ns step. In the scan-flop and block
+       part, uf_tspc_sdffr_1 adds 24 tables at each corner, and on
+       2026-12-20 it alone took 2,252.5 s on 2 workers on a loaded machine
+       and 608.8 s on 8, so the library no longer fits the budget. The miss
+       stands in the pending list as ``plan:budget:characterise``.
    * - R6
      - serious
      - The leakiest nfet_g5v0d10v5 is in the kit's sf section, where it leaks
@@ -196,8 +203,11 @@ Findings of the design review
        under the limit and expects a cell one column over it to fail with an
        error that names the cell. ``tests/test_taps.py`` runs the platform's
        tap script (``block/platform/utfold/tapcell.tcl``) in OpenROAD and
-       holds its columns to 27.84 um and lined up in every row (T3). The block
-       itself waits for uf_tspc_sdffr_1 (``utfold:routed``).
+       holds its columns to 27.84 um and lined up in every row (T3). In the
+       scan-flop and block part the block's flow places its taps with that
+       script, 39 uf_tap_1 in three columns over 13 rows, and the routed
+       block passes signoff's routed check (the Results section of
+       :doc:`block`).
    * - R9
      - serious
      - signoff lays at most 500 abutment junctions in CI, and N row cells give
@@ -233,8 +243,9 @@ Findings of the design review
        both Liberty files say so. ``tests/test_characterise.py`` checks that
        only a cell with pass inputs gets the stand-in. The D pin of
        uf_tspc_dffr_1 is characterised in the TSPC flop part (2.737 fF at tt
-       and 2.689 fF at ss), but it has not replaced the stand-in yet, which
-       stays in the pending list as ``plan:xor-d-pin``. Note that in the XOR
+       and 2.689 fF at ss), and uf_tspc_sdffr_1 in the scan-flop and block
+       part, but neither has replaced the stand-in yet, which stays in the
+       pending list as ``plan:xor-d-pin``. Note that in the XOR
        topology chosen (the XOR section of :doc:`cells`) the inputs drive
        only the inner xnor node through pass devices, and an inverter drives
        Y.
@@ -298,9 +309,9 @@ Findings of the design review
 Second review of the plan
 -------------------------
 
-S1 is covered by the TSPC flop part. The other cases concern parts that are
-not built yet, and each stands in the pending list under its key until that
-part covers it. S1 to S3 were run here on a test flop, S4 is worked by
+S1 is covered by the TSPC flop part, and the taps of S4 by the scan-flop and
+block part. The other cases concern parts that are not built yet, and each
+stands in the pending list under its key until that part covers it. S1 to S3 were run here on a test flop, S4 is worked by
 arithmetic and S5 by logic, in the subsections below.
 
 .. list-table::
@@ -354,9 +365,10 @@ arithmetic and S5 by logic, in the subsections below.
      - uf_tspc_sdffr_4 is a double-height cell, at most 26.40 um wide, and
        taps stand in columns 27.84 um apart that line up in every row,
        placed by the block platform's own script (T3).
-     - Not built yet. The taps come with the scan-flop and block part, which
-       can judge them with ``signoff run --early`` on the placed block, and
-       the cell with the next-release part. ``review:S4``.
+     - The taps are built in the scan-flop and block part: the block's flow
+       places them in aligned columns 27.84 um apart, and the routed block
+       passes signoff's routed check. The cell waits for the next-release
+       part, ``review:S4``.
    * - S5
      - No planned flop had both scan and enable, and the library can't build
        the selection, so adding the enable breaks the scan chain or leaves
@@ -621,8 +633,10 @@ repeated here. The review rated T2 minor.
      - The seeded bit stays inverted on uf_tspc_sedffr_1, with an inverter on
        its D and on its Q. The set flops go in an output register outside the
        loop.
-     - Not built yet. The block, built in the scan-flop and block part and
-       given its enable in the core-cell part, ``review:T1``.
+     - In part. The block of the scan-flop and block part stores bit 0
+       inverted on uf_tspc_sdffr_1 and puts uf_tspc_dffr_1 in an output
+       register outside the loop. The seeded bit on uf_tspc_sedffr_1 and the
+       set flops wait for the core-cell part, ``review:T1``.
    * - T2
      - An nfet of 0.76 to 0.835 um can't fold, because one finger is over the
        0.755 um N band and two are under 0.42 um.
@@ -646,7 +660,9 @@ repeated here. The review rated T2 minor.
        included, has its taps 27.84 um apart in the same columns, no site is
        more than 13.44 um from a tap's edge, a floorplan narrower than one
        spacing still gets a tap in every row, and a missing tap cell or site
-       fails with a message.
+       fails with a message. On the PRBS block the script placed three
+       columns at 0.96, 28.80 and 56.64 um from the row start (the Results
+       section of :doc:`block`).
    * - T4
      - A node that drives a precharged stage has an allowed droop of about
        zero at the leaky corners. At fs, 3.6 V, 100 C the precharged node of
@@ -695,20 +711,25 @@ Coverage in CI
 
 R2, R8, R9, m1, m4, T2, T3 and T5 are covered by checks and unit tests that
 run in CI, and so are R7, m6 and S1 from the TSPC flop part. ``make test``
-runs the unit tests, characterises the library and runs the whole
-``signoff run``, with its arcs, bench and faults checks. R1, R3, R4, R5, m2,
-m3 and m5 are covered in part. The block's generator and testbench are
-tested, but its enable waits (R1). The characteriser's leakage runs use gmin
-1e-15, but the margin benches wait (R3). The faults check applies the planted
-clock-cost fault to both flops, and on uf_tspc_sdffr_1 it is a listed miss
-(R4). Every CI run characterises the flop with one-dimensional tables and
-the bounded search, but the 2-worker time was measured outside CI (R5). The D
-pin of uf_tspc_dffr_1 has not yet replaced the stand-in load on uf_xor2_1,
-listed as ``plan:xor-d-pin`` (m2). Two runs are held identical for one flop
-table and for the Liberty of uf_inv_1, not for a whole Liberty file with the
-flop (m3). The characteriser clocks in a known level and settles its leakage,
-but the margin benches wait, and signoff's DC leakage of one clock-low state
-stands in the pending list (m5). R2 and R8 also have a block-level side, which
-waits for the scan-flop and block part. R6, m7, S2 to S5, T1 and T4 wait
-entirely for the later parts named in the tables, and those of the later
-reviews stand in the pending list under their keys.
+runs the unit tests, characterises the library with both flops, places and
+routes the block, and runs the whole ``signoff run``, with its arcs, bench,
+faults and routed checks. The routed check gives R2 and R8 their block-level
+side: the block uses every row cell as drawn, and Magic's and KLayout's DRC
+and the LVS of the routed block are clean. R1, R3, R4, R5, m2, m3, m5 and T1
+are covered in part. The block is built, routed and simulated on the cells'
+own models, but its enable waits (R1 and T1). The characteriser's leakage
+runs use gmin 1e-15, but the margin benches wait (R3). The faults check
+applies the planted clock-cost fault to both flops, and on uf_tspc_sdffr_1
+it is a listed miss (R4). Every CI run characterises both flops with
+one-dimensional tables and the bounded search, but the 2-worker times were
+measured outside CI, and with the scan flop the library no longer fits
+15 minutes on 2 cores (R5). No 2-core time of the block through the flow
+has been taken either. The flops' D pins have not yet replaced the stand-in
+load on uf_xor2_1, listed as ``plan:xor-d-pin`` (m2). Two runs are held
+identical for one flop table and for the Liberty of uf_inv_1, not for a
+whole Liberty file with a flop (m3). The characteriser clocks in a known
+level and settles its leakage, but the margin benches wait, and signoff's DC
+leakage of one clock-low state of each flop stands in the pending list (m5).
+R6, m7, S2, S3, S5 and T4, and the double-height cell of S4, wait entirely
+for the later parts named in the tables, and those of the later reviews
+stand in the pending list under their keys.

@@ -5,13 +5,17 @@ The library is signed off by the machine's ``signoff`` command, configured
 by ``signoff/utfold.toml`` (kind cells, kit sky130). That file includes the
 locked ``signoff/utfold.limits.toml``, a copy of the specification's corners
 and limits that ``signoff lock`` compares with the original. It names the
-twelve cells (uf_inv_1, uf_inv_2, uf_inv_4, uf_buf_1, uf_buf_4, uf_xor2_1,
-uf_tie_1, uf_tap_1 and uf_fill_1, _2, _4 and _8) with their views, and
-uf_tap_1 as the tap of the tapless cells. Its two ``[[corner]]`` entries add
-``lib/utfold_tt.lib`` and ``lib/utfold_ss.lib``, and its ``[[rebuilt]]``
-entries name the committed LEF, Verilog and Liberty files that must equal a
-fresh build. Run it from the project root after ``make lib``, which builds,
-extracts and characterises the cells into ``build/``::
+fourteen cells (uf_inv_1, uf_inv_2, uf_inv_4, uf_buf_1, uf_buf_4, uf_xor2_1,
+uf_tie_1, uf_tspc_dffr_1, uf_tspc_sdffr_1, uf_tap_1 and uf_fill_1, _2, _4 and
+_8) with their views, and uf_tap_1 as the tap of the tapless cells. Its two
+``[[corner]]`` entries add ``lib/utfold_tt.lib`` and ``lib/utfold_ss.lib``.
+Its ``[[rebuilt]]`` entries name the committed LEF, Verilog, Liberty and
+``block/prbs17.v``, which must equal a fresh build, and ``[routed]`` names the
+PRBS block that ``make block`` places and routes. It also holds the clock
+bench, the project's recorded clock-pin rows and the four entries of the
+planted clock-cost fault (see :doc:`clock`). Run it from the project root
+after ``make lib block``, which builds, extracts and characterises the cells
+and routes the block into ``build/``::
 
     signoff run signoff/utfold.toml
 
@@ -23,8 +27,8 @@ run.
 What the run covers
 -------------------
 
-The results are those of the CI run of 2026-12-20 at commit 3f1fee5
-(``bash .ci/run`` on a fresh clone, two cores), whose ``signoff run`` ended
+The results are those of the CI run of 2026-12-20 at commit d8faec0
+(``bash .ci/run`` on a fresh clone, eight cores), whose ``signoff run`` ended
 SIGNOFF OPEN.
 
 .. list-table::
@@ -40,57 +44,83 @@ SIGNOFF OPEN.
    * - drc
      - every cell, placed between taps, in the KLayout deck and Magic's full
        rules
-     - 12 of 12 cells pass
+     - 14 of 14 cells pass
    * - abutment
      - every pair of row cells in every flip, and each cell above and below
        itself and others
-     - passes; the 12 row cells give N(2N + 1) = 300 junctions, under CI's
+     - passes; the 14 row cells give N(2N + 1) = 406 junctions, under CI's
        limit of 500, so CI lays all of them
    * - lvs
      - each layout against its schematic in ``cells/``, and its port order
        against the LEF
-     - 24 of 24 items pass
+     - 28 of 28 items pass
    * - pex
      - the extracted netlist that the model checks simulate
-     - 12 of 12 cells pass
+     - 14 of 14 cells pass
    * - lef
      - size and pins of each LEF in ``lef/``, and that every piece of metal
        lies under a pin or an obstruction
-     - 36 of 36 items pass
+     - 42 of 42 items pass
    * - original
      - no cell equals a kit cell
-     - 7 of 7 cells pass; cells without devices are not compared
+     - 9 of 9 cells pass; cells without devices are not compared
    * - logic
      - the extracted cells against the Verilog models and the Liberty
        functions at tt and ss, and a stated bench for each cell with no logic
-     - 38 of 38 items pass; the tap and fill cells pass through the
+     - 46 of 46 items pass; the tap and fill cells pass through the
        ``no_logic`` bench
    * - liberty
      - OpenSTA and Yosys read both Liberty files, whose pins, area,
        conditions and arcs agree with the other views, and each specify delay
        lies within its tables' range
-     - 84 of 84 items pass
+     - 106 of 106 items pass
    * - arcs
-     - delays, slews, pin capacitance, leakage and energy of the Liberty
-       files against fresh ngspice runs on the extracted netlists
-     - 169 of 169 items pass; uf_tie_1 has no arc to simulate, and some
-       leakage states of uf_xor2_1 were not compared (see below)
+     - delays, slews, constraints, pin capacitance, leakage and energy of the
+       Liberty files against fresh ngspice runs on the extracted netlists
+     - open, 294 of 302 items pass; the eight others are listed below
    * - rebuilt
-     - ``lef/``, ``verilog/`` and ``lib/`` against a fresh build
-     - 27 of 27 files pass
+     - ``lef/``, ``verilog/``, ``lib/`` and ``block/prbs17.v`` against a
+       fresh build
+     - 32 of 32 files pass
    * - routed
-     - a placed and routed block that uses every row cell
-     - open, no block is built yet
+     - the PRBS block uses every row cell as drawn, and its GDS passes DRC and
+       LVS
+     - 17 of 17 items pass
    * - spec
-     - the locked rows of the specification
-     - open, 6 of 98 rows pass (see below)
+     - the locked rows of the specification and the project's own rows
+     - open, 19 of 102 rows pass (see below)
+   * - faults
+     - each planted fault fails the row that it names
+     - open, 2 of 4; the fault is caught on uf_tspc_dffr_1 and is a listed
+       miss on uf_tspc_sdffr_1 (see :doc:`clock`)
 
-The liberty and arcs checks judge the seven cells that have an output, at tt
+The liberty and arcs checks judge the nine cells that have an output, at tt
 and ss. :doc:`characterise` describes how the Liberty files are made and what
-the characteriser's own tests compare. In this run signoff printed "leakage
-was not compared in states that the DC operating point loses: uf_xor2_1", so
-the leakage of uf_xor2_1 in those states was not compared by signoff. No test
-of the project compares the XOR's leakage either.
+the characteriser's own tests compare. The eight arcs items that fail stand
+in ``signoff/pending``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - item
+     - reason
+   * - the ss leakage of uf_tspc_dffr_1 and of uf_tspc_sdffr_1 in their
+       clock-low states with a stored 1
+     - ``tool:``, signoff takes the state from a DC operating point, which a
+       TSPC cell does not have in operation, and the characteriser from a
+       settled transient
+   * - removal of uf_tspc_sdffr_1 at tt and ss
+     - listed miss, the tables release RESET_B with a fixed 0.25 ns edge
+       where signoff uses the clock's slew
+   * - four sharp bends of uf_tspc_sdffr_1's rising clock-to-Q table
+     - listed miss, 6 to 27% faster than signoff's ngspice, cause not traced
+
+Signoff printed "leakage was not compared in states that the DC operating
+point loses: uf_xor2_1, uf_tspc_dffr_1, uf_tspc_sdffr_1", so those leakage
+states were not compared by signoff. It also printed that minimum pulse widths
+are not simulated, so the flops' pulse widths are held only by the
+characteriser's own search.
 
 The spec rows
 -------------
@@ -102,33 +132,39 @@ rows ``tap_1_rails`` and ``fill_N_rails`` hold the current between the rails
 under 1 pA at both corners. A short or a stray device between the rails would
 show there. These five rows pass.
 
-Two rows of the locked specification belong to built cells.
+The rows of the built cells stand as follows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 30 20 50
 
    * - row
      - limit
      - state
-   * - ``xor2_1_area``
-     - 21.49 um2
-     - passes at 20.39 um2, the bounding box that signoff measures
-       (the LEF outline of uf_xor2_1 is 17.58 um2)
-   * - ``inv_1_area``
-     - 5.861 um2
+   * - ``xor2_1_area``, ``tspc_dffr_1_area``
+     - 21.49, 62.52 um2
+     - pass at the bounding box that signoff measures
+   * - ``inv_1_area``, ``tspc_sdffr_1_area``
+     - 5.861, 78.14 um2
      - open, with a reason that starts with ``tool:``
+   * - clock-pin capacitance and energy of both flops at activity 0 and 1
+     - 5 fF, 0.2 and 0.4 pJ
+     - pass at tt and ss
+   * - the project's recorded clock-pin rows of both flops
+     - recorded figure plus 2%
+     - pass
+   * - hold, sharing, leakage and their leaky versions
+     -
+     - open, the margin benches are not written yet
 
-The stretch row ``xor2_1_area_goal`` (15.63 um2) is missed, and the run prints
-the miss. The XOR section of :doc:`cells` explains why the cell needs four
-gate columns where the goal would need three.
-
-``inv_1_area`` is open because the spec check measures the bounding box of
-every drawn layer, which includes the rails and the nwell that the template
-centres on and extends past the row edges (6.7968 um2). The lvs check of the
-same run reports ``uf_inv_1.area_um2`` as 5.8608 um2, the placement outline.
-In its place ``tests/test_area.py`` holds the LEF outline of uf_inv_1 and of
-uf_xor2_1 to the limits of their rows.
+The stretch rows of area, clock-pin capacitance (2.5 fF) and energy (0.1 pJ)
+are missed, and the run prints each miss. The area rows of inv_1 and of the
+scan flop are open because the spec check measures the bounding box of every
+drawn layer, which includes the rails, the nwell and the hvi band that the
+template runs past the row edges (6.7968 um2 for uf_inv_1, 83.83 um2 for
+uf_tspc_sdffr_1). The lvs check of the same run reports the placement outline
+(5.8608 and 72.28 um2). In their place ``tests/test_area.py`` holds the LEF
+outline of every built cell with an area row to the limit of its row.
 
 Every other row belongs to a cell or a bench that is not built yet, and each
 group stands in ``signoff/pending`` with the part that will build it.
