@@ -41,6 +41,38 @@ workers on a loaded machine and 608.8 s on 8 workers, so the whole library no
 longer fits the 15 minutes on 2 cores. This miss stands in ``signoff/pending``
 as ``plan:budget:characterise``.
 
+The CI run of commit d8faec0 on the same day, also a fresh clone with an empty
+HOME, ran on the machine's eight cores (``nproc`` printed 8) and is the first
+with uf_tspc_sdffr_1 characterised and the PRBS block through the flow. It
+ended SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - item
+     - measured
+     - budget
+   * - ``.ci/run``, whole
+     - 1,059 s
+     - 60 minutes
+   * - unit tests (pytest, 509 tests)
+     - 241 s
+     -
+   * - characterisation of the nine timed cells at tt and ss (106 tables,
+       8 workers)
+     - 636 s
+     - 15 minutes on 2 cores (not met, see above)
+   * - the PRBS block through the flow (``block/flow.sh``, 8 cores)
+     - 42 s
+     - 5 minutes
+   * - ``signoff run signoff/utfold.toml``, whole, with the fault reruns
+     - 62 s
+     - 30 minutes
+   * - ``nproc``
+     - 8
+     -
+
 utfold's own time is the median of five counted runs after one warm-up,
 pinned to one core, timed as whole processes, on 2026-12-20 at commit
 6a7327a. About 0.8 s of every run is Python start-up and the import of laygo2
