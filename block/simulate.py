@@ -17,47 +17,19 @@ TESTBENCH = ROOT / "block" / "tb_prbs17.v"
 COUNT = 1000
 SCAN_SEED = 17
 
-STANDINS = {
-    "uf_tspc_sdffr_1": """\
-// uf_tspc_sdffr_1: behavioural stand-in written by {command} until {models}/uf_tspc_sdffr_1.v exists; do not edit.
-`timescale 1ns / 1ps
-module uf_tspc_sdffr_1 (CLK, D, RESET_B, SE, SI, Q);
-  input CLK;
-  input D;
-  input RESET_B;
-  input SE;
-  input SI;
-  output Q;
-  reg IQ;
-  always @(posedge CLK or negedge RESET_B)
-    if (~RESET_B) IQ <= 1'b0;
-    else IQ <= SE ? SI : D;
-  assign Q = IQ;
-endmodule
-""",
-}
-
-
 def cells_in(netlist):
     return sorted(set(re.findall(r"^\s*(?:\(\*.*?\*\)\s*)?(uf_\w+)\s+\w+\s*\(", netlist, re.M)))
 
 
-def model_files(cells, models, work):
-    """Each cell's Verilog model, or a stand-in under work for a flop that has none yet."""
+def model_files(cells, models):
+    """Each cell's Verilog model."""
     files = []
     for cell in cells:
         path = models / f"{cell}.v"
-        if path.is_file():
-            print(f"simulate: {cell}: model {path}", flush=True)
-            files.append(path)
-        elif cell in STANDINS:
-            standin = work / f"{cell}.v"
-            standin.write_text(STANDINS[cell].format(command=COMMAND, models=models))
-            print(f"simulate: {cell}: no {path} yet, so the testbench runs on a behavioural "
-                  f"stand-in written to {standin}", flush=True)
-            files.append(standin)
-        else:
+        if not path.is_file():
             raise LfsrError(f"no Verilog model {path} for {cell}")
+        print(f"simulate: {cell}: model {path}", flush=True)
+        files.append(path)
     return files
 
 
@@ -110,7 +82,7 @@ def simulate(lfsr, netlist, module, models, work):
     work.mkdir(parents=True, exist_ok=True)
 
     # Compile the testbench on the netlist and the cell models.
-    files = model_files(cells_in(netlist.read_text()), models, work)
+    files = model_files(cells_in(netlist.read_text()), models)
     parameters = write_vectors(lfsr, work)
     print(f"simulate: P(x) = {lfsr.polynomial()}, seed {lfsr.seed:#x}, {parameters['COUNT']} "
           f"outputs, period {parameters['PERIOD']}, {parameters['SCAN']} scan bits", flush=True)

@@ -110,8 +110,9 @@ delays, and compares the outputs with the Python model in
 
     python block/simulate.py block/prbs17.v --degree 17 --taps 14 --seed 1 --module prbs17
 
-Every cell of the netlist, the scan flop included, now has its own model, so
-the testbench no longer writes a behavioural stand-in for uf_tspc_sdffr_1.
+Every cell of the netlist, the scan flop included, has its own model in
+``verilog/``, and a cell without one stops the run with a message that names
+it.
 The testbench drives the inputs and samples OUT and SO after the falling
 clock edge. It prints a count for each of the checks below and ends with
 PASS or FAIL.

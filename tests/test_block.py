@@ -206,7 +206,7 @@ def test_prbs17_lints_clean(tmp_path):
     verilator = shutil.which("verilator")
     assert verilator, "verilator is not on PATH"
     netlist = BLOCK / "prbs17.v"
-    models = model_files(cells_in(netlist.read_text()), ROOT / "verilog", tmp_path)
+    models = model_files(cells_in(netlist.read_text()), ROOT / "verilog")
     # Ignore specify blocks and the tie cell's open outputs, which are expected.
     command = [verilator, "--lint-only", "-Wall", "-Wno-SPECIFYIGN", "-Wno-PINCONNECTEMPTY",
                "--top-module", "prbs17", str(netlist), *map(str, models)]
@@ -220,8 +220,7 @@ def test_prbs17_lints_clean(tmp_path):
 def test_prbs17_testbench():
     result = run("simulate.py", BLOCK / "prbs17.v", *PRBS17)
     assert result.returncode == 0, result.stderr
-    standin = not (ROOT / "verilog" / "uf_tspc_sdffr_1.v").exists()
-    assert ("behavioural stand-in" in result.stdout) == standin
+    assert f"uf_tspc_sdffr_1: model {ROOT / 'verilog' / 'uf_tspc_sdffr_1.v'}" in result.stdout
     assert "tb: outputs checked against the model: 1000, mismatches 0" in result.stdout
     assert "tb: period: 131071, model 131071" in result.stdout
     assert "tb: scan bits checked at SO: 68, mismatches 0" in result.stdout
@@ -307,20 +306,13 @@ def test_no_repeat_fails(tmp_path):
     assert "tb: FAIL no repeat of the first 3 outputs within 1000 cycles" in result.stdout
 
 
-def test_flop_model_replaces_standin(tmp_path):
+def test_missing_flop_model_fails(tmp_path):
     models = tmp_path / "models"
     shutil.copytree(ROOT / "verilog", models)
-    model = ("`timescale 1ns / 1ps\nmodule uf_tspc_sdffr_1 (CLK, D, RESET_B, SE, SI, Q);\n"
-             "  input CLK, D, RESET_B, SE, SI;\n  output reg Q;\n"
-             "  always @(posedge CLK or negedge RESET_B)\n"
-             "    if (~RESET_B) Q <= 1'b0;\n    else Q <= SE ? SI : D;\nendmodule\n")
-    (models / "uf_tspc_sdffr_1.v").write_text(model)
-    netlist = generate(tmp_path, THREE)
-    result = simulate(tmp_path, netlist, THREE, models)
-    assert result.returncode == 0, result.stderr
-    assert f"uf_tspc_sdffr_1: model {models / 'uf_tspc_sdffr_1.v'}" in result.stdout
-    assert "stand-in" not in result.stdout
-    assert not (tmp_path / "work" / "uf_tspc_sdffr_1.v").exists()
+    (models / "uf_tspc_sdffr_1.v").unlink()
+    result = simulate(tmp_path, generate(tmp_path, THREE), THREE, models)
+    assert result.returncode == 1 and "no Verilog model" in result.stderr
+    assert "uf_tspc_sdffr_1" in result.stderr
 
 
 def test_missing_cell_model_fails(tmp_path):

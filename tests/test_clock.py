@@ -183,11 +183,12 @@ def test_ngspice_log_reads(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("", "no result for pin"),
-    ("utfold pin rise=-1.2e-14\n", "pin lacks fall"),
-    ("utfold pin rise=$&pin_rise fall=1e-15\n", "can't read 'rise=\\$&pin_rise'"),
-    ("utfold pin rise=nan fall=1e-15\n", "can't read 'rise=nan'"),
+    ("utfold pin rise=-1.2e-14\n", "pin has no fall"),
+    ("utfold pin rise=$&pin_rise fall=1e-15\n", "pin rise is '\\$&pin_rise', not a number"),
+    ("utfold pin rise=nan fall=1e-15\n", "pin rise is nan"),
     ("Error: no such vector vclk\n", "ngspice reports"),
-    ("utfold pin rise=1 fall=1\nutfold pin rise=1 fall=1\n", "can't read"),
+    ("utfold pin rise=1 fall=1\nutfold pin rise=1 fall=1\n", "pin appears twice"),
+    ("utfold pin rise=1 fall=1 drift=2\n", "can't read 'drift=2'"),
 ])
 def test_bad_ngspice_log_names_it(tmp_path, text, message):
     path = tmp_path / "run.log"

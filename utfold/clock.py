@@ -687,36 +687,9 @@ def run_ngspice(deck, folder, name):
 
 def read_results(path, labels, keys):
     """Lines 'utfold LABEL key=value ...' of a log, one for every label, finite values only."""
-    path = Path(path)
-    if not path.is_file():
-        raise UtfoldError(f"{path}: no ngspice output")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if words and re.match(r"error\b", words[0], re.I):
-            raise UtfoldError(f"{path}:{number}: ngspice reports '{line.strip()}'")
-        if not words or words[0] != "utfold":
-            continue
-        if len(words) < 2 or words[1] not in labels or words[1] in found:
-            raise UtfoldError(f"{path}:{number}: can't read '{line.strip()}'")
-        values = {}
-        for word in words[2:]:
-            key, equals, text = word.partition("=")
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not equals or key not in keys or key in values or not math.isfinite(value):
-                raise UtfoldError(f"{path}:{number}: can't read '{word}'")
-            values[key] = value
-        if set(values) != set(keys):
-            lacking = ", ".join(sorted(set(keys) - set(values)))
-            raise UtfoldError(f"{path}:{number}: {words[1]} lacks {lacking}")
-        found[words[1]] = values
-    missing = [label for label in labels if label not in found]
-    if missing:
-        raise UtfoldError(f"{path}: no result for {missing[0]}")
-    return found
+    from .characterise import read_log
+
+    return read_log(path, {label: set(keys) for label in labels})
 
 
 # clock figures of an extracted cell
