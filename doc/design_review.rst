@@ -115,9 +115,14 @@ Findings of the design review
        TSPC flop part, the flop's leakage and pin runs use the same gmin.
        ``tests/test_characterise.py`` checks the gmin of each deck, and
        ``tests/test_characterise_runs.py`` holds the leakage of uf_inv_1 at
-       tt within 5% of lone off devices at gmin 1e-15. The margin benches,
-       their gmin test and the hand calculation are not built yet and wait
-       for the margin-bench part (``plan:bench:margins``).
+       tt within 5% of lone off devices at gmin 1e-15. In the margin-bench
+       part, the hold, sharing and leakage decks run every case at gmin 1e-15
+       and again at 1e-14, and ``utfold/margins.py`` leaves out any figure
+       whose worst case moves by more than 10% between them
+       (``tests/test_margins.py`` holds it at 10% and just past, both ways).
+       ``tests/test_hold_time_check.py`` takes the lone nfet's off current
+       from its own run. In the run that :doc:`margins` gives, no figure
+       moved by more than 1%.
    * - R4
      - serious
      - In uf_tspc_dffr_1 the series stacks pin the clocked columns, the wire
@@ -173,7 +178,11 @@ Findings of the design review
      - The margin benches run again at 3.6 V and 100 C in a command bench
        that sets its own corners, and the locked rows hold the figures there.
        S2 adds fs to sf, and the bench reports the worse of the two.
-     - Not built yet. The margin-bench part.
+     - In the margin-bench part. The leaky bench runs the hold, sharing and
+       leakage decks at sf and fs, 3.6 V, 100 C, and the locked leaky rows
+       read the worse corner. At sf, the lone 0.42/0.5 um nfet leaks
+       1066.6 pA, and the shortest stop time of uf_tspc_dffr_1 is 11.79 us
+       against 236.5 us at ss (:doc:`margins`).
    * - R7
      - serious
      - When reset is released just after the edge, a passing case leaves Q at
@@ -285,8 +294,10 @@ Findings of the design review
        from a DC operating point and fails
        ``uf_tspc_dffr_1/ss/leakage/!CLK&D&RESET_B`` (98.27 pW in the
        Liberty, 207.5 pW in signoff at gmin 1e-15), which stands in the
-       pending list with a ``tool:`` reason. The margin benches wait for the
-       margin-bench part.
+       pending list with a ``tool:`` reason. In the margin-bench part, every
+       margin bench starts from a RESET_B pulse and clocks its data in, and
+       the leakage bench pins each dynamic node only after the cell has
+       clocked in around it.
    * - m6
      - minor
      - The clock energy per cycle includes the clock pin's C times VDD
@@ -303,8 +314,10 @@ Findings of the design review
        time loses the stored bit.
      - TSPC clocks are never stopped for longer than the stated hold time,
        and the clock gate drives static flops only.
-     - Not built yet. The margin-bench part, which states the stop time (S3
-       sets how it is found), and the next-release part.
+     - The stop time is stated in the margin-bench part. :doc:`margins` gives
+       the longest clock stop at each corner, from the leakage bench's
+       stopped-clock transients. The clock gate waits for the next-release
+       part.
 
 Second review of the plan
 -------------------------
@@ -346,8 +359,13 @@ arithmetic and S5 by logic, in the subsections below.
        in every phase, for both stored levels, and also hold it steady. The
        leaky bench runs at sf and at fs, both at 3.6 V and 100 C, and reports
        the worse of the two, as the locked leaky rows ask.
-     - Not built yet. The margin-bench part, ``review:S2``. On the test flop
-       below, the case was the worst state at fs only.
+     - In the margin-bench part. ``benches/hold.sp`` moves D 0.5 ns after
+       every edge in one copy of each flop (and SI in a third copy of the
+       scan flop), and holds it through the high phase in another, for
+       stored 1 and 0. The leaky bench runs it at sf and fs. On the test flop
+       the case was the worst state at fs only. On uf_tspc_dffr_1 the moved
+       case is also the shortest stop at fs (36.0 us, against 1 ms or more
+       with D held).
    * - S3
      - A node that drives a precharged stage has no inverter-like threshold.
        Timing its leak to mid-supply overstates the hold time and the clock
@@ -358,7 +376,10 @@ arithmetic and S5 by logic, in the subsections below.
        stored level by 10% of VDD, for both clock levels, both stored levels
        and D held or moved. T4 narrows the hand check to nodes that drive a
        static stage.
-     - Not built yet. The margin-bench part, ``review:S3``.
+     - In the margin-bench part. ``benches/leakage.sp`` takes every stop time
+       from a stopped-clock transient that checks Q against its 10% band,
+       and ``benches/hold.sp`` checks Q against the same band at the end of
+       every phase.
    * - S4
      - Four scan bits fit neither one row of 26.40 um nor the 12.96 um clear
        across two rows of checkerboard taps.
@@ -672,7 +693,10 @@ repeated here. The review rated T2 minor.
      - Such a node is judged by the stopped-clock transient alone. The hand
        calculation is made on a node that drives a static stage, against that
        stage's switching threshold.
-     - Not built yet. The margin-bench part, ``review:T4``.
+     - In the margin-bench part. x and y are judged by the stopped-clock
+       transient alone. ``tests/test_hold_time_check.py`` makes the hand
+       calculation on qn, which drives the output inverter, against that
+       inverter's switching threshold from its own DC sweep.
    * - T5
      - A diffusion step 0.25 um from the wider gate leaves contacts of the
        shared slot, which reach 0.315 um from that gate, 0.065 um outside

@@ -13,7 +13,8 @@ Its ``[[rebuilt]]`` entries name the committed LEF, Verilog, Liberty and
 ``block/prbs17.v``, which must equal a fresh build, and ``[routed]`` names the
 PRBS block that ``make block`` places and routes. It also holds the clock
 bench, the project's recorded clock-pin rows and the four entries of the
-planted clock-cost fault (see :doc:`clock`). Run it from the project root
+planted clock-cost fault (see :doc:`clock`), and the hold, sharing, leakage
+and leaky benches of the TSPC flops (see :doc:`margins`). Run it from the project root
 after ``make lib block``, which builds, extracts and characterises the cells
 and routes the block into ``build/``::
 
@@ -153,9 +154,14 @@ The rows of the built cells stand as follows.
    * - the project's recorded clock-pin rows of both flops
      - recorded figure plus 2%
      - pass
-   * - hold, sharing, leakage and their leaky versions
-     -
-     - open, the margin benches are not written yet
+   * - lowest frequency, leakage and stop time of both flops, and the
+       leaky lowest frequency and stop time
+     - 100 kHz, 200 pA, 5 us
+     - pass at tt and ss, and at the worse of sf and fs
+   * - droop of both flops, and its leaky version
+     - 20%
+     - open, a listed miss (the dip of qn at a capture of 0, see
+       :doc:`margins`)
 
 The stretch rows of area, clock-pin capacitance (2.5 fF) and energy (0.1 pJ)
 are missed, and the run prints each miss. The area rows of inv_1 and of the

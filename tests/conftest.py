@@ -26,10 +26,9 @@ def layouts():
 
 
 @functools.cache
-def extracted_dir():
-    """Netlists of uf_inv_1 and uf_tie_1 from signoff extract, copied to a scratch folder."""
+def extracted_cells(names):
+    """Netlists of the named cells from signoff extract, copied to a scratch folder."""
     assert shutil.which("signoff"), "signoff is not on PATH"
-    names = ["uf_inv_1", "uf_tie_1"]
     print(f"building and extracting {' '.join(names)}")
     subprocess.run([sys.executable, "-m", "utfold", "build", *names], cwd=ROOT, check=True,
                    capture_output=True)
@@ -40,3 +39,13 @@ def extracted_dir():
     for name in names:
         shutil.copy(ROOT / "build" / "extracted" / f"{name}.spice", out)
     return out
+
+
+def extracted_dir():
+    """Netlists of uf_inv_1 and uf_tie_1 from signoff extract."""
+    return extracted_cells(("uf_inv_1", "uf_tie_1"))
+
+
+def extracted_flops():
+    """Netlists of the two TSPC flops from signoff extract."""
+    return extracted_cells(("uf_tspc_dffr_1", "uf_tspc_sdffr_1"))

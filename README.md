@@ -48,6 +48,7 @@ pyproject.toml pins the direct dependencies: laygo2, gdstk, networkx, liberty-pa
 | doc/design_review.rst | the findings of the design reviews and what covers each |
 | doc/characterise.rst | how the Liberty files are made |
 | doc/clock.rst | the clock costs, the clock bench and the planted clock-cost fault |
+| doc/margins.rst | the hold, sharing, leakage and leaky benches of the TSPC flops, their results and the longest clock stop |
 | doc/block.rst | the PRBS block, its platform and its results |
 | doc/signoff.rst | what `signoff run` checks here and what is still open |
 | doc/budget.rst | measured run times |
