@@ -120,9 +120,13 @@ Findings of the design review
        and again at 1e-14, and ``utfold/margins.py`` leaves out any figure
        whose worst case moves by more than 10% between them
        (``tests/test_margins.py`` holds it at 10% and just past, both ways).
+       The project's ``_gmin`` rows hold each move under 10%.
        ``tests/test_hold_time_check.py`` takes the lone nfet's off current
        from its own run. In the run that :doc:`margins` gives, no figure
-       moved by more than 1%.
+       moved by more than 1%. The planted fault
+       ``tests/faults/leakage_gmin.patch`` runs the leakage bench's first
+       pass at gmin 1e-12, and the ``_gmin`` rows of uf_tspc_dffr_1's
+       leakage and stop time must then fail.
    * - R4
      - serious
      - In uf_tspc_dffr_1 the series stacks pin the clocked columns, the wire

@@ -63,17 +63,26 @@ Benches
        of each figure
 
 ``signoff run`` runs the three decks at tt (3.3 V, 25 C) and ss (3.0 V,
-100 C) on the extracted cells, and the leaky command once with its own
-corners, because a third corner in the configuration would also ask for
-Liberty there. The kit's sf nfet_g5v0d10v5 leaks 27 times more than at ss,
+100 C) on the extracted cells. The leaky command sets its own corners,
+because a third corner in the configuration would also ask for Liberty
+there. Note that signoff still starts it once in the run folder of each of
+its two corners, so it runs twice and prints the same figures twice. The kit's sf nfet_g5v0d10v5 leaks 27 times more than at ss,
 and fs is the worst corner for a node that leaks up through a pfet.
 
 Every bench starts with RESET_B low until 5 ns and clocks its data in from
 the edge at 10 ns, because a TSPC cell has no DC state. Every case runs at
 gmin 1e-15 and then again at 1e-14. The decks print one raw line per case
-and gmin, and ``utfold/margins.py`` takes the worst case of each figure. A
-figure whose worst case moves by more than 10% between the two gmins is
-left out, so its spec row fails as not measured.
+and gmin, and ``utfold/margins.py`` takes the worst case of each figure and
+prints how far it moves between the two gmins. A figure that moves by more
+than 10% is left out, and the project's row of the same name with ``_gmin``
+added (for example ``tspc_dffr_1_leakage_gmin``) holds every move under
+10%.
+
+The planted fault ``tests/faults/leakage_gmin.patch`` runs the leakage
+bench's first pass at gmin 1e-12. At tt the leakage of uf_tspc_dffr_1 then
+moves by 47.5% between the passes, and its stop time falls from 1 ms or more
+to 253.7 us (a run of the patched deck with ``utfold.margins`` on 8 cores),
+so both figures are left out and their ``_gmin`` rows fail.
 
 Q has lost its bit when it leaves the 10% band of its rail (below 90% of VDD
 with 1 stored, above 10% with 0 stored). That is where the next stage starts

@@ -14,7 +14,8 @@ Its ``[[rebuilt]]`` entries name the committed LEF, Verilog, Liberty and
 PRBS block that ``make block`` places and routes. It also holds the clock
 bench, the project's recorded clock-pin rows and the four entries of the
 planted clock-cost fault (see :doc:`clock`), and the hold, sharing, leakage
-and leaky benches of the TSPC flops (see :doc:`margins`). Run it from the project root
+and leaky benches of the TSPC flops with the project's ``_gmin`` rows and the
+two entries of the planted gmin fault (see :doc:`margins`). Run it from the project root
 after ``make lib block``, which builds, extracts and characterises the cells
 and routes the block into ``build/``::
 
@@ -162,6 +163,9 @@ The rows of the built cells stand as follows.
      - 20%
      - open, a listed miss (the dip of qn at a capture of 0, see
        :doc:`margins`)
+   * - the project's ``_gmin`` rows of every margin figure
+     - 10%
+     - pass
 
 The stretch rows of area, clock-pin capacitance (2.5 fF) and energy (0.1 pJ)
 are missed, and the run prints each miss. The area rows of inv_1 and of the

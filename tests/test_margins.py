@@ -184,12 +184,30 @@ def test_leaky_shift_past_limit_at_one_corner_fails():
     assert margins.report_leaky(per_corner, out) is False
     assert f"{CELLS[0]}_droop_pct = " not in out.getvalue()
     assert f"{CELLS[0]}_droop_pct_fs = 14" in out.getvalue()
+    assert f"{CELLS[0]}_droop_pct_gmin_shift_pct = 10.01" in out.getvalue()
 
 
 def test_leaky_corners_with_other_figures_fail():
     per_corner = {"sf": {(CELLS[0], "droop_pct"): (12.0, "x_high", 0.0)}, "fs": {}}
     with pytest.raises(MarginError, match="other figures"):
         margins.worse_corner(per_corner)
+
+
+def test_post_prints_the_shift_past_the_limit_and_leaves_the_figure_out(tmp_path, monkeypatch, capsys):
+    write_log(tmp_path, both_cells({"y_high": (100.0, 111.0)}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert margins.main(["post", "leakage"]) == 0
+    out = capsys.readouterr().out
+    assert f"{CELLS[0]}_leak_pa_gmin_shift_pct = 11" in out
+    assert f"{CELLS[0]}_leak_pa = " not in out
+    assert f"{CELLS[1]}_leak_pa = 1" in out
+
+
+def test_post_of_garbled_run_exits_non_zero(tmp_path, monkeypatch, capsys):
+    write_log(tmp_path, both_cells({"y_high": (3.0, 3.0)}) + ["raw__uf_tspc_dffr_1__y_high__leak_pa__g15 = x"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert margins.main(["post", "leakage"]) == 1
+    assert "not a number" in capsys.readouterr().err
 
 
 def test_post_without_run_folder_fails(monkeypatch, capsys):

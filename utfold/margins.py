@@ -148,8 +148,9 @@ def figures(raw):
     return result
 
 
-def report(results, out=sys.stdout):
+def report(results, out=None):
     """Print each figure whose gmin shift is within the limit, and every shift; False if one is past it."""
+    out = out or sys.stdout
     sound = True
     for (cell, quantity), (value, case, shift) in sorted(results.items()):
         print(f"{cell}_{quantity}_gmin_shift_pct = {shift:.6g}", file=out)
@@ -221,8 +222,9 @@ def run_leaky(netlist, folder, cells=CELLS, benches=BENCHES, corners=LEAKY_CORNE
     return per_corner
 
 
-def report_leaky(per_corner, out=sys.stdout):
+def report_leaky(per_corner, out=None):
     """Print the worse corner's figures, each corner's figure and shift; False if a shift is past the limit."""
+    out = out or sys.stdout
     sound = True
     for corner, results in sorted(per_corner.items()):
         for (cell, quantity), (value, case, shift) in sorted(results.items()):
@@ -230,6 +232,7 @@ def report_leaky(per_corner, out=sys.stdout):
             if shift <= GMIN_SHIFT_PCT:
                 print(f"{cell}_{quantity}_{corner} = {value:.6g}", file=out)
     for (cell, quantity), (value, corner, shift) in sorted(worse_corner(per_corner).items()):
+        print(f"{cell}_{quantity}_gmin_shift_pct = {shift:.6g}", file=out)
         if shift > GMIN_SHIFT_PCT:
             print(f"margins: {cell} {quantity} moves {shift:.3g}% between gmin 1e-15 and 1e-14 at a "
                   f"leaky corner, past {GMIN_SHIFT_PCT:g}%, so it is not reported", file=out)
@@ -255,18 +258,20 @@ def main(argv=None):
     leaky.add_argument("--cells", nargs="+", default=list(CELLS))
     args = parser.parse_args(argv)
 
+    # A figure past the gmin limit is left out, and its printed shift fails its own
+    # spec row, so only a run that can't be read exits non-zero.
     try:
         if args.command == "post":
             log = args.log or environment("SIGNOFF_DIR") + "/run.log"
-            sound = report(figures(read_raw(log, args.cells, QUANTITIES[args.bench])))
+            report(figures(read_raw(log, args.cells, QUANTITIES[args.bench])))
         else:
             netlist = args.netlist or environment("SIGNOFF_NETLIST")
             folder = args.folder or environment("SIGNOFF_DIR")
-            sound = report_leaky(run_leaky(netlist, folder, args.cells))
+            report_leaky(run_leaky(netlist, folder, args.cells))
     except MarginError as error:
         print(f"margins: error: {error}", file=sys.stderr)
         return 1
-    return 0 if sound else 1
+    return 0
 
 
 def environment(name):
