@@ -73,6 +73,41 @@ ended SIGNOFF OPEN.
      - 8
      -
 
+The CI run of commit 730a78b on the same day, a fresh clone with an empty
+HOME on eight cores, is the first with the margin benches. It ended SIGNOFF
+OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - item
+     - measured
+     - budget
+   * - ``.ci/run``, whole (the ``make test`` time that it prints)
+     - 2,125 s
+     - 60 minutes on 2 cores
+   * - unit tests (pytest, 549 tests)
+     - 609 s
+     -
+   * - the PRBS block through the flow (``block/flow.sh``, 8 cores)
+     - 68 s
+     - 5 minutes
+   * - ``signoff run signoff/utfold.toml``, whole, with the six fault reruns
+     - 568 s
+     - 30 minutes on 2 cores
+   * - ``nproc``
+     - 8
+     -
+
+The margin benches add most of the growth. The spec check, which runs them,
+took 382 s of the run's 568 s, and the two hand-check tests, which extract both flops and
+run the leakage bench at sf and the sharing bench at tt, took 346 s of the
+unit tests in a separate run. signoff starts the leaky command once for each
+of its two corners, so its six decks run twice. This run was not held to two
+cores, so it does not show whether CI and ``signoff run`` still fit their
+2-core budgets.
+
 utfold's own time is the median of five counted runs after one warm-up,
 pinned to one core, timed as whole processes, on 2026-12-20 at commit
 6a7327a. About 0.8 s of every run is Python start-up and the import of laygo2

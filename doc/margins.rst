@@ -82,7 +82,8 @@ The planted fault ``tests/faults/leakage_gmin.patch`` runs the leakage
 bench's first pass at gmin 1e-12. At tt the leakage of uf_tspc_dffr_1 then
 moves by 47.5% between the passes, and its stop time falls from 1 ms or more
 to 253.7 us (a run of the patched deck with ``utfold.margins`` on 8 cores),
-so both figures are left out and their ``_gmin`` rows fail.
+so both figures are left out and their ``_gmin`` rows fail. The same CI
+run caught both entries of the fault.
 
 Q has lost its bit when it leaves the 10% band of its rail (below 90% of VDD
 with 1 stored, above 10% with 0 stored). That is where the next stage starts
@@ -165,10 +166,9 @@ figures of each corner followed by the worse of the two.
 Results
 -------
 
-Every figure below comes from ``signoff run signoff/utfold.toml --only
-spec``, run on 2026-12-20 on 8 cores with the benches of this guide, on the
-extracted cells. The sf and fs columns come from the same run's leaky
-command.
+Every figure below comes from the ``signoff run`` of the CI run of commit
+730a78b on 2026-12-20 (8 cores), on the extracted cells. The sf and fs
+columns come from the same run's leaky command.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,8 @@ Hand checks
 -----------
 
 Two tests compare a bench figure with a hand calculation, each tight enough
-to catch a factor of two.
+to catch a factor of two. The figures below are the ones that both tests
+printed when run with ``pytest -s`` on 2026-12-20.
 
 .. list-table::
    :header-rows: 1

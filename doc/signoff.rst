@@ -29,7 +29,7 @@ run.
 What the run covers
 -------------------
 
-The results are those of the CI run of 2026-12-20 at commit d8faec0
+The results are those of the CI run of 2026-12-20 at commit 730a78b
 (``bash .ci/run`` on a fresh clone, eight cores), whose ``signoff run`` ended
 SIGNOFF OPEN.
 
@@ -90,11 +90,12 @@ SIGNOFF OPEN.
      - 17 of 17 items pass
    * - spec
      - the locked rows of the specification and the project's own rows
-     - open, 19 of 102 rows pass (see below)
+     - open, 43 of 116 rows pass (see below)
    * - faults
      - each planted fault fails the row that it names
-     - open, 2 of 4; the fault is caught on uf_tspc_dffr_1 and is a listed
-       miss on uf_tspc_sdffr_1 (see :doc:`clock`)
+     - open, 4 of 6; the clock-cost fault is caught on uf_tspc_dffr_1 and is
+       a listed miss on uf_tspc_sdffr_1 (see :doc:`clock`), and both entries
+       of the gmin fault are caught (see :doc:`margins`)
 
 The liberty and arcs checks judge the nine cells that have an output, at tt
 and ss. :doc:`characterise` describes how the Liberty files are made and what

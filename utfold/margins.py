@@ -148,19 +148,24 @@ def figures(raw):
     return result
 
 
+def print_figure(name, value, shift, origin, out):
+    """Print a figure's gmin shift, and the figure itself if the shift is within the limit."""
+    print(f"{name}_gmin_shift_pct = {shift:.6g}", file=out)
+    if shift > GMIN_SHIFT_PCT:
+        print(f"margins: {name} moves {shift:.3g}% between gmin 1e-15 and 1e-14, "
+              f"past {GMIN_SHIFT_PCT:g}%, so it is not reported", file=out)
+        return False
+    print(f"margins: {name} is set by {origin}", file=out)
+    print(f"{name} = {value:.6g}", file=out)
+    return True
+
+
 def report(results, out=None):
     """Print each figure whose gmin shift is within the limit, and every shift; False if one is past it."""
     out = out or sys.stdout
     sound = True
     for (cell, quantity), (value, case, shift) in sorted(results.items()):
-        print(f"{cell}_{quantity}_gmin_shift_pct = {shift:.6g}", file=out)
-        if shift > GMIN_SHIFT_PCT:
-            print(f"margins: {cell} {quantity} moves {shift:.3g}% between gmin 1e-15 and 1e-14, "
-                  f"past {GMIN_SHIFT_PCT:g}%, so it is not reported", file=out)
-            sound = False
-            continue
-        print(f"margins: {cell} {quantity} is set by case {case}", file=out)
-        print(f"{cell}_{quantity} = {value:.6g}", file=out)
+        sound &= print_figure(f"{cell}_{quantity}", value, shift, f"case {case}", out)
     return sound
 
 
@@ -223,23 +228,14 @@ def run_leaky(netlist, folder, cells=CELLS, benches=BENCHES, corners=LEAKY_CORNE
 
 
 def report_leaky(per_corner, out=None):
-    """Print the worse corner's figures, each corner's figure and shift; False if a shift is past the limit."""
+    """Print each corner's figures and the worse corner's; False if a shift is past the limit."""
     out = out or sys.stdout
     sound = True
     for corner, results in sorted(per_corner.items()):
         for (cell, quantity), (value, case, shift) in sorted(results.items()):
-            print(f"{cell}_{quantity}_{corner}_gmin_shift_pct = {shift:.6g}", file=out)
-            if shift <= GMIN_SHIFT_PCT:
-                print(f"{cell}_{quantity}_{corner} = {value:.6g}", file=out)
+            sound &= print_figure(f"{cell}_{quantity}_{corner}", value, shift, f"case {case}", out)
     for (cell, quantity), (value, corner, shift) in sorted(worse_corner(per_corner).items()):
-        print(f"{cell}_{quantity}_gmin_shift_pct = {shift:.6g}", file=out)
-        if shift > GMIN_SHIFT_PCT:
-            print(f"margins: {cell} {quantity} moves {shift:.3g}% between gmin 1e-15 and 1e-14 at a "
-                  f"leaky corner, past {GMIN_SHIFT_PCT:g}%, so it is not reported", file=out)
-            sound = False
-            continue
-        print(f"margins: {cell} {quantity} is set by {corner}", file=out)
-        print(f"{cell}_{quantity} = {value:.6g}", file=out)
+        sound &= print_figure(f"{cell}_{quantity}", value, shift, corner, out)
     return sound
 
 
