@@ -108,6 +108,36 @@ of its two corners, so its six decks run twice. This run was not held to two
 cores, so it does not show whether CI and ``signoff run`` still fit their
 2-core budgets.
 
+The CI run of commit 17cc7cd, the same code, held to two processors
+(``taskset -c 6,7``, ``nproc`` printed 2), ended SIGNOFF OPEN and shows that
+they do not all fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - item
+     - measured
+     - budget
+   * - ``.ci/run``, whole (the ``make test`` time that it prints)
+     - 5,971 s
+     - 60 minutes (not met)
+   * - unit tests (pytest, 549 tests)
+     - 667 s
+     -
+   * - the PRBS block through the flow (``block/flow.sh``, 2 cores)
+     - 63 s
+     - 5 minutes
+   * - ``signoff run signoff/utfold.toml``, whole, with the six fault reruns
+     - 1,579 s
+     - 30 minutes
+   * - the spec check alone, within that run
+     - 1,188 s
+     -
+
+The whole CI run is over its budget, and this miss stands in
+``signoff/pending`` as ``plan:budget:ci``.
+
 utfold's own time is the median of five counted runs after one warm-up,
 pinned to one core, timed as whole processes, on 2026-12-20 at commit
 6a7327a. About 0.8 s of every run is Python start-up and the import of laygo2
