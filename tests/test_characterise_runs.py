@@ -11,6 +11,7 @@ from liberty.parser import parse_liberty
 from conftest import extracted_dir
 from utfold.characterise import characterise
 from utfold.liberty import Corner
+from utfold.models import cut
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -40,6 +41,7 @@ def second(tmp_path_factory):
     print("running tests/cases/characterise/inv_second.sp")
     shutil.copy(CASES / "inv_second.sp", folder)
     shutil.copy(extracted_dir() / "uf_inv_1.spice", folder)
+    shutil.copy(cut("tt"), folder)
     result = subprocess.run(["ngspice", "-b", "inv_second.sp"], cwd=folder,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

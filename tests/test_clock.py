@@ -205,8 +205,13 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 def test_missing_models_fail(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    with pytest.raises(UtfoldError, match="no model file /nokit/"):
+    with pytest.raises(UtfoldError, match="no model library /nokit/"):
         clock.model_file()
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(UtfoldError, match="no corner nokit"):
+        clock.model_file("nokit")
 
 
 # per-unit values

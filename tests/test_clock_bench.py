@@ -113,7 +113,7 @@ def node_capacitance(name, netlist, nodes, run):
         wiring[second] += value * 1e15
 
     # swing each node on copies of its own devices
-    lines = [f"* device capacitance of the nodes of {name}", f'.lib "{clock.model_file()}" tt',
+    lines = [f"* device capacitance of the nodes of {name}", f'.include "{clock.model_file()}"',
              ".temp 25", f"vdd vdd 0 {clock.VDD}"]
     for node in nodes:
         lines.append(f"vs_{node} s_{node} 0 pwl(0 0 1n 0 2n {clock.VDD} 4n {clock.VDD})")

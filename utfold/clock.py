@@ -1,7 +1,6 @@
 # Clock costs
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -13,13 +12,13 @@ from pathlib import Path
 import gdstk
 
 from . import template as t
+from .models import ModelError, cut
 from .netlist import UtfoldError
 from .place import finger_span
 from .route import MET1_PAD, PAD_HALF
 
 VDD = 3.3
 UNITS_FILE = Path(__file__).with_name("capacitance.toml")
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # what each per-unit value prices, in fF per unit
 QUANTITIES = {
@@ -657,14 +656,12 @@ class ClockModel:
 
 # ngspice
 
-def model_file():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise UtfoldError("PDK_ROOT is not set")
-    path = Path(root) / MODELS
-    if not path.is_file():
-        raise UtfoldError(f"no model file {path}")
-    return path
+def model_file(process="tt"):
+    """The thick-oxide model cut of one corner, for a deck's .include."""
+    try:
+        return cut(process)
+    except ModelError as error:
+        raise UtfoldError(str(error)) from None
 
 
 def run_ngspice(deck, folder, name):
@@ -725,7 +722,7 @@ def cycle_deck(cell, netlist, ports, stimulus, models, warmup=MEASURED_WARMUP):
     a period later, and the clock rises half a period in. After warmup cycles, the charge
     into the clock pin over each edge and the supply charge over two cycles are measured."""
     lines = [f"* utfold clock figures of {cell.name}",
-             f'.lib "{models}" tt',
+             f'.include "{models}"',
              f'.include "{Path(netlist).resolve()}"',
              ".temp 25"]
     cycles = warmup + 2

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+from .models import ModelError, include
 
 
 class MarginError(Exception):
@@ -15,14 +15,12 @@ class MarginError(Exception):
 
 
 def corner_header(process, vdd, temp):
-    """Models, temperature and supply of one corner, in the kit's combined library."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MarginError("PDK_ROOT is not set")
-    models = Path(pdk_root) / MODELS
-    if not models.is_file():
-        raise MarginError(f"{models}: no such model library")
-    return f".lib {models} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+    """Thick-oxide models, temperature and supply of one corner."""
+    try:
+        models = include(process)
+    except ModelError as error:
+        raise MarginError(str(error)) from None
+    return f"{models}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
 def compose_deck(deck, header, netlist):

@@ -373,7 +373,7 @@ def deck(netlists, swung, models):
     device, each in its own slot with every other net held. Nets of a pfet rest at VDD, so that a pfet is
     off while its diffusion swings and turns on while its gate does, as the gate devices do.
     Returns the deck and the slots as (label, structure, net)."""
-    lines = ["* utfold capacitance structures", f'.lib "{models}" tt', ".temp 25",
+    lines = ["* utfold capacitance structures", f'.include "{models}"', ".temp 25",
              f"vvdd vdd 0 {VDD:.6g}"]
     slots = []
     for index, (name, extracted) in enumerate(netlists.items()):

@@ -4,8 +4,9 @@ uf_inv_1 second simulation for the characteriser tests
 * over a whole cycle for the energy (slew 20 ps, load 50 fF), a constant
 * current into a second copy's input for its capacitance, and lone off
 * devices, sized as the extracted ones, for the leakage. The test copies the
-* extracted uf_inv_1.spice beside this deck.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* extracted uf_inv_1.spice and the tt model cut (python3 -m utfold.models tt)
+* beside this deck.
+.include g5v0d10v5_tt.spice
 .include uf_inv_1.spice
 .temp 25
 
