@@ -11,10 +11,12 @@ from liberty.parser import parse_liberty
 
 from conftest import extracted_dir
 from utfold import characterise
-from utfold.characterise import (Job, Target, arc_deck, arc_tables, greatest, load_from_supplies,
-                                 load_target, plan, read_corners, read_log, sensitised_arcs,
-                                 static_deck, static_tables)
-from utfold.liberty import Corner, parse_function
+from utfold.characterise import combinational, runner
+from utfold.characterise.combinational import (arc_deck, arc_tables, load_from_supplies, static_deck,
+                                               static_tables)
+from utfold.characterise.targets import Job, Target, load_target, plan, read_corners, sensitised_arcs
+from utfold.liberty import Corner, greatest, parse_function
+from utfold.ngspice import read_log
 from utfold.netlist import UtfoldError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +26,7 @@ TT = Corner("tt", "tt", 3.3, 25.0)
 # the grid of the logs in tests/cases/characterise
 SLEWS = [20e-12]
 LOADS = [50e-15]
+MODELS = {"tt": "models_tt.spice", "ss": "models_ss.spice"}
 
 
 def inverter():
@@ -39,7 +42,7 @@ def two_input(function, passing=()):
 
 def decks(target, corner=TT):
     jobs = plan([target], [corner])
-    return {job.kind: (job, *characterise.DECKS[job.kind](job, SLEWS, LOADS, "models.spice"))
+    return {job.kind: (job, *combinational.DECKS[job.kind](job, SLEWS, LOADS, MODELS))
             for job in jobs}
 
 
@@ -59,7 +62,7 @@ def test_tie_has_leakage_only():
     assert target.inputs == () and target.outputs == ("HI", "LO")
     jobs = plan([target], [TT])
     assert [job.name for job in jobs] == ["tt_static_uf_tie_1"]
-    text, expected = characterise.static_deck(jobs[0], SLEWS, LOADS, "models.spice")
+    text, expected = combinational.static_deck(jobs[0], SLEWS, LOADS, MODELS)
     assert set(expected) == {"leak", "done"}
     assert "let power = -3.3 * (i(vvpwr) + i(vvpb))\n" in text
 
@@ -95,7 +98,7 @@ def test_and_arcs_need_no_when():
     arcs = sensitised_arcs(target)
     assert [(pin, dict(state)) for pin, _, state, _ in arcs] == [("A", {"B": 1}), ("B", {"A": 1})]
     job = Job("arc", TT, target, "A", "Y", (("B", 1),))
-    assert not characterise._needs_when(target, job)
+    assert not combinational._needs_when(target, job)
 
 
 def test_queue_by_table():
@@ -328,7 +331,7 @@ def arc_point(settled_first, settled_second):
 ])
 def test_settled_output(first, second, error):
     job = Job("arc", TT, inverter(), "A", "Y", ())
-    label = f"{characterise._text(20e-12 / 0.6)},{characterise._text(50e-15)}"
+    label = f"{runner._text(20e-12 / 0.6)},{runner._text(50e-15)}"
     result = {label: arc_point(first, second), "done": {}}
     if error is None:
         arc = arc_tables(job, result, SLEWS, LOADS)

@@ -9,11 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from utfold import characterise
-from utfold.characterise import (Sample, Target, Stimulus, boundary, constraint_sample, flop_jobs,
-                                 frame, interpolate, judged, read_extracted, read_flop, run_jobs,
-                                 slowest)
-from utfold.liberty import Corner
+from utfold.characterise import run_jobs, runner, search
+from utfold.characterise.library import settled, worst_case
+from utfold.characterise.runner import Stimulus
+from utfold.characterise.search import Sample, boundary, interpolate, resolved, tail_search
+from utfold.characterise.sequential import OFFSET_RANGE, constraint_sample, frame, judged, slowest
+from utfold.characterise.targets import Target, flop_jobs, read_extracted, read_flop
+from utfold.liberty import Corner, liberty_function
 from utfold.netlist import UtfoldError, read_cell, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,7 +97,61 @@ def test_search_from_either_side(start):
     assert found == pytest.approx(123.4e-12, abs=1e-15)
     found, taken = boundary(step(123.4e-12), start, 100e-12)
     print(f"flip, start {start * 1e12:g} ps: {found * 1e12:.4f} ps after {len(taken)} samples")
-    assert abs(found - 123.4e-12) <= characterise.RESOLUTION
+    assert abs(found - 123.4e-12) <= search.RESOLUTION
+
+
+@pytest.mark.parametrize("passing, failing, done", [
+    (101e-12, 99.01e-12, True),      # 1.99 ps apart near 100 ps, inside the 2 ps floor
+    (101e-12, 98.99e-12, False),     # 2.01 ps apart, just past it
+    (400e-12, 396.05e-12, True),     # 3.95 ps apart, inside 1% of 400 ps
+    (400e-12, 395.95e-12, False),    # 4.05 ps apart, just past 1%
+])
+def test_search_stop_in_both_orders(passing, failing, done):
+    for high, low in ((passing, failing), (failing, passing)):
+        pair = (Sample(high, True, 0.1), Sample(low, False, -0.1))
+        print(f"pass at {high * 1e12:g} ps, fail at {low * 1e12:g} ps: resolved {done}")
+        assert resolved(*pair) == done
+
+
+def test_search_ends_within_one_percent():
+    found, taken = boundary(step(812.3e-12), 300e-12, 100e-12)
+    print(f"{found * 1e12:.2f} ps after {len(taken)} samples")
+    assert abs(found - 812.3e-12) <= 0.01 * 812.3e-12 / 2 + 1e-15
+
+
+def tailed(short_point, tail_point, calls):
+    """Short samples that pass above short_point, tails that pass above tail_point."""
+    def sample(at, tail):
+        calls.append((at, tail))
+        return Sample(at, at >= (tail_point if tail else short_point), None, tail)
+    return sample
+
+
+def test_tail_confirms_the_point():
+    calls = []
+    found, count, went_on = tail_search(tailed(123.4e-12, 50e-12, calls), 300e-12, 100e-12)
+    print(f"{found * 1e12:.2f} ps, {count} samples, tail at {calls[-1][0] * 1e12:.2f} ps")
+    assert not went_on and abs(found - 123.4e-12) <= search.RESOLUTION
+    assert [tail for _, tail in calls].count(True) == 1 and calls[-1][1]
+
+
+def test_tail_that_fails_moves_the_point():
+    calls = []
+    found, count, went_on = tail_search(tailed(123.4e-12, 180.6e-12, calls), 300e-12, 100e-12)
+    print(f"{found * 1e12:.2f} ps after {count} samples")
+    assert went_on and abs(found - 180.6e-12) <= search.RESOLUTION
+    first_tail = next(index for index, (_, tail) in enumerate(calls) if tail)
+    assert all(tail for _, tail in calls[first_tail:])
+    assert count == len(calls)
+
+
+def test_tailed_search_runs_the_tail_throughout():
+    calls = []
+    found, count, went_on = tail_search(tailed(123.4e-12, 180.6e-12, calls), 200e-12, 20e-12,
+                                        tailed=True)
+    print(f"{found * 1e12:.2f} ps after {count} samples, all with the tail")
+    assert went_on and abs(found - 180.6e-12) <= search.RESOLUTION
+    assert all(tail for _, tail in calls) and count == len(calls)
 
 
 @pytest.mark.parametrize("first, second", [(Sample(2e-10, True, 0.3), Sample(1e-10, False, -0.1)),
@@ -107,12 +163,11 @@ def test_interpolation_of_an_unequal_pair(first, second):
 
 
 def test_search_count_is_a_limit():
-    resolution = characterise.RESOLUTION
-    _, taken = boundary(step(123.4e-12), 300e-12, 100e-12, widest=resolution)
-    print(f"{len(taken)} samples reach {resolution * 1e12:g} ps")
-    boundary(step(123.4e-12), 300e-12, 100e-12, limit=len(taken), widest=resolution)
+    _, taken = boundary(step(123.4e-12), 300e-12, 100e-12)
+    print(f"{len(taken)} samples reach {search.RESOLUTION * 1e12:g} ps")
+    boundary(step(123.4e-12), 300e-12, 100e-12, limit=len(taken))
     with pytest.raises(UtfoldError, match=f"after {len(taken) - 1} samples"):
-        boundary(step(123.4e-12), 300e-12, 100e-12, limit=len(taken) - 1, widest=resolution)
+        boundary(step(123.4e-12), 300e-12, 100e-12, limit=len(taken) - 1)
     with pytest.raises(UtfoldError, match="no pass and fail within 2 samples"):
         boundary(step(123.4e-12), 600e-12, 100e-12, limit=2)
 
@@ -160,7 +215,7 @@ class Canned:
 def test_level_lost_in_the_tail_fails_the_sample():
     target = flop_target(ROOT / "cells" / f"{NAME}.spice")
     hold = job(target, "hold", "fall")
-    flop_frame = frame(SLEWS, LOADS, characterise.OFFSET_RANGE)
+    flop_frame = frame(SLEWS, LOADS, OFFSET_RANGE)
 
     # Q arrives exactly on the reference delay, then falls back before the end of the phase
     session = Canned({"arrive": flop_frame.capture + 3e-10, "last": 0.0})
@@ -174,7 +229,7 @@ def test_level_lost_in_the_tail_fails_the_sample():
 
 def test_samples_clock_in_a_level_first():
     target = flop_target(ROOT / "cells" / f"{NAME}.spice")
-    flop_frame = frame(SLEWS, LOADS, characterise.OFFSET_RANGE)
+    flop_frame = frame(SLEWS, LOADS, OFFSET_RANGE)
     session = Canned({"arrive": flop_frame.capture + 3e-10, "last": 3.3})
     constraint_sample(job(target, "setup", "rise"), flop_frame, 1.7e-10, 1e-10, session)
     clock = next(line for line in session.commands[0] if line.startswith("alter @vin_clk"))
@@ -184,13 +239,26 @@ def test_samples_clock_in_a_level_first():
 
 
 def test_grid_steps_around_edges():
-    lines = characterise.grid_source([(1e-9, 1.1e-9), (1.05e-9, 1.2e-9), (5e-9, 5.04e-9)])
+    lines = runner.grid_source([(1e-9, 1.1e-9), (1.05e-9, 1.2e-9), (5e-9, 5.04e-9)])
     times = [float(pair.split()[0]) for line in lines[1:-2]
              for pair in re.findall(r"(\S+ \S+m)", line.lstrip("+ "))]
     gaps = [later - earlier for earlier, later in zip(times, times[1:])]
     print(f"{len(times)} grid corners")
-    assert max(gap for gap in gaps if gap < 1e-9) <= characterise.GRID_STEP * 1.0001
+    assert max(gap for gap in gaps if gap < 1e-9) <= runner.GRID_STEP * 1.0001
     assert times[1] == pytest.approx(1e-9) and times[-1] == pytest.approx(5.04e-9)
+
+
+def test_grid_follows_the_sample_edges():
+    commands = runner.grid_commands([(1e-9, 1.1e-9), (1.05e-9, 1.2e-9)])
+    print("\n".join(commands))
+    first = commands[0].split("[")[2].split()
+    assert first[2:8] == ["1e-09", "2e-11", "2e-11", "2e-11", "8e-11", "3"]
+    assert commands[1].split("[")[2].split()[2] == "1"
+
+
+def test_grid_refuses_too_many_windows():
+    with pytest.raises(UtfoldError, match="3 separate edge windows"):
+        runner.grid_commands([(1e-9, 1.1e-9), (2e-9, 2.1e-9), (3e-9, 3.1e-9)])
 
 
 def test_stimulus_refuses_overlapping_edges():
@@ -242,7 +310,7 @@ def test_bad_output_of_a_sequential_run(fake_ngspice, monkeypatch, mode, message
     monkeypatch.setenv("FAKE_MODE", mode)
     target = flop_target(netlist_copy(fake_ngspice / "cell", ROOT / "cells" / f"{NAME}.spice"))
     with pytest.raises(UtfoldError) as error:
-        run_jobs([job(target, "setup", "fall")], SLEWS, LOADS, fake_ngspice / "run", 1, "models")
+        run_jobs([job(target, "setup", "fall")], SLEWS, LOADS, fake_ngspice / "run", 1, {"tt": "models"})
     print(f"{mode}: {error.value}")
     assert re.search(r"run/worker0/tt_setup_uf_tspc_dffr_1_D_Q_fall\.log", str(error.value))
     assert message in str(error.value)
@@ -327,20 +395,20 @@ def test_removal_of_a_reset_that_never_releases(tmp_path):
 
 @pytest.mark.parametrize("early, late", [(1.1e-10, 1e-10), (1e-10, 1.1e-10)])
 def test_leakage_drift_just_inside(early, late):
-    characterise.settled("tt", {"CLK": 0}, late, early)
+    settled("tt", {"CLK": 0}, late, early)
 
 
 @pytest.mark.parametrize("early, late", [(1.12e-10, 1e-10), (1e-10, 0.89e-10)])
 def test_leakage_drift_just_past(early, late):
     with pytest.raises(UtfoldError, match="when !CLK is .* not settled"):
-        characterise.settled("tt", {"CLK": 0}, late, early)
+        settled("tt", {"CLK": 0}, late, early)
 
 
 def test_stimulus_point_limit():
     stimulus = Stimulus(3.3, {"CLK": 0})
     for index in range(49):
         stimulus.edge("CLK", (index + 1) % 2, (index + 1) * 1e-9, 1e-10)
-    assert len(stimulus.points["CLK"]) == characterise.MOST_POINTS - 1
+    assert len(stimulus.points["CLK"]) == runner.MOST_POINTS - 1
     with pytest.raises(UtfoldError, match="more than 100 points"):
         stimulus.edge("CLK", 0, 51e-9, 1e-10)
 
@@ -438,7 +506,7 @@ def test_side_pins_hold_their_levels(pin, edge, held):
     target = scan_target(ROOT / "cells" / f"{SCAN}.spice")
     setup = next(each for each in flop_jobs(target, TT)
                  if each.kind == "setup" and each.related == pin and each.edge == edge)
-    flop_frame = frame(SLEWS, LOADS, characterise.OFFSET_RANGE)
+    flop_frame = frame(SLEWS, LOADS, OFFSET_RANGE)
     session = Canned({"arrive": flop_frame.capture + 3e-10, "last": 3.3})
     constraint_sample(setup, flop_frame, 1.7e-10, 1e-10, session)
     moving = levels_of(session.commands[0], pin)
@@ -456,7 +524,7 @@ def test_select_pin_takes_the_greater_case(first, second):
     cases = [tuple(side.items()) for side in flop.cases("SE")]
     results = {("setup", "SE", "rise", cases[0]): {"values": first},
                ("setup", "SE", "rise", cases[1]): {"values": second}}
-    worst = characterise.worst_case(flop, results, "setup", "SE", "rise")
+    worst = worst_case(flop, results, "setup", "SE", "rise")
     print(f"{first} and {second} give {worst}")
     assert worst == [2e-10, 3e-10]
 
@@ -496,7 +564,7 @@ def test_constraint_when_and_next_state_in_liberty():
     flop = scan_flop()
     constraints = [Constraint(pin, "CLK", "setup_rising", [1e-10], [2e-10], flop.when(pin))
                    for pin in flop.data]
-    sequential = Sequential("IQ", characterise.liberty_function(flop.next_state), "CLK",
+    sequential = Sequential("IQ", liberty_function(flop.next_state), "CLK",
                             "!RESET_B", "CLK", constraints, {}, [])
     inputs = {pin: (2e-15, 2e-15) for pin in SCAN_INPUTS}
     cell = CellData(SCAN, "72.2832", inputs, {"Q": "IQ"}, [], [(None, 1e-11)], [], sequential)

@@ -684,7 +684,7 @@ def run_ngspice(deck, folder, name):
 
 def read_results(path, labels, keys):
     """Lines 'utfold LABEL key=value ...' of a log, one for every label, finite values only."""
-    from .characterise import read_log
+    from .ngspice import read_log
 
     return read_log(path, {label: set(keys) for label in labels})
 
