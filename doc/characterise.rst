@@ -52,7 +52,8 @@ Inputs
      - model section, VDD and temperature
    * - device models
      - ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
-     - the section that the corner's process names
+     - the section that the corner's process names, cut down to the two
+       thick-oxide devices (see Device models)
 
 The netlist must be the one from ``signoff extract``, because signoff's arcs
 check simulates that same netlist again and compares it with the Liberty.
@@ -80,6 +81,40 @@ Corners
      - 3.0 V
      - 100 C
      - ``ss_3p00v_100c``
+
+Device models
+-------------
+
+Every deck that the project writes itself includes only what
+``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5`` need
+from the kit's combined library: the ``.param`` lines of the corner's
+``.lib`` section, the ``continuous/parameters_*.spice`` and
+``continuous/models_global.spice`` files that it includes, and the two
+subcircuits from ``continuous/models_fet.spice``. ``utfold.models`` cuts them
+from ``$PDK_ROOT`` at run time into ``build/models/g5v0d10v5_PROCESS.spice``,
+and nothing cut from the kit is committed. The whole library takes about
+10 s to load in every ngspice process and the cut about 0.1 to 0.4 s.
+``tests/test_models.py`` runs one transient of the extracted uf_inv_1 at tt,
+ss, sf and fs with each and holds the two waveforms equal to within a
+relative 1e-9 (they come out identical). The files under
+``libs.tech/ngspice`` are a different, binned model set and are not used.
+Decks that ``signoff`` runs get their models from signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - failure
+     - message names
+   * - ``PDK_ROOT`` not set, or a file of the cut missing
+     - the variable or the file
+   * - a corner that the combined library has no section for
+     - the corner
+   * - a device that ``models_fet.spice`` does not hold
+     - the device
+
+You can write a cut by hand with ``python3 -m utfold.models tt``, which prints
+its path.
 
 Grid and thresholds
 -------------------
@@ -168,7 +203,7 @@ entry holds only its leakage and the constant functions of HI and LO.
 How ngspice is run
 ------------------
 
-Each ngspice process loads the device models once and then steps through a
+Each ngspice process loads the device model cut once and then steps through a
 batch of points in a ``.control`` loop. Between points it changes the ramp
 with ``alterparam`` and the load with ``alter``, and calls ``reset`` before
 the next transient. An arc run covers all 25 slew and load points of one
@@ -187,6 +222,38 @@ workers, as many as
 the processors that ``nproc`` reports unless ``--jobs`` sets the number, takes
 jobs from the queue. Each worker runs one ngspice process at a time, and every
 deck sets ``num_threads=1``.
+
+The characteriser is the package ``utfold/characterise``, split by the kind
+of job.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - module
+     - contents
+   * - ``__init__``
+     - the job pool, the flop sessions and the command
+   * - ``targets``
+     - cells, flops and the job plan
+   * - ``runner``
+     - the grid, deck headers, ngspice sessions in pipe mode, stimuli and
+       the edge grids
+   * - ``combinational``
+     - arc and static decks of cells without a clock
+   * - ``search``
+     - the failure-point search and the tail rule
+   * - ``sequential``
+     - setup, hold, recovery, removal and clock to output
+   * - ``pulses``
+     - minimum pulse widths and RESET_B to output
+   * - ``power``
+     - flop pin capacitance, internal power and leakage
+   * - ``library``
+     - a flop's Liberty entry and its notes
+
+The ngspice log reader, which ``utfold.clock`` also uses, is
+``utfold/ngspice.py``, so drawing a cell does not import the characteriser.
 
 Each worker has its own run folder, ``build/characterise/workerN``, which is
 emptied at the start of a run. The worker writes an empty ``.spiceinit`` there
@@ -433,15 +500,31 @@ Each point of a constraint or pulse-width table is found by a search over the
 offset. The search widens first, stepping from its start by a step that
 doubles each time until one sample passes and one fails. It then narrows that
 pair by false position on the push-out margin, or by halving where a sample
-has no margin (Q lost in the tail, or never arriving), until the two are 1 ps
-apart. The result is interpolated between the last pair, so it is never
-rounded to a step. The first clock slew starts from a fixed guess with a
-100 ps step, and each later point starts from its neighbour's result with a
-20 ps step. A point may take at most 20 samples and must lie within 4 ns of
-the clock edge on either side. A search that reaches either limit, or whose
-pair is still more than 5 ps apart after 20 samples, stops the run with a
-message that names the table and its log. So does a reference sample in which
-Q does not take and keep its level.
+has no margin (Q lost in the tail, or never arriving), until the two are
+within 1% of the larger of them or 2 ps, whichever is more. signoff checks a
+constraint by working at it and being disturbed 30% short of it, so this
+resolution is ample. The result is interpolated between the last pair, so it
+is never rounded to a step. The first clock slew starts from a fixed guess
+with a 100 ps step, and each later point starts from its neighbour's result
+in the same table with a 20 ps step. A point may take at most 20 samples and
+must lie within 4 ns of the clock edge on either side. A search that reaches
+either limit, or whose pair is still not resolved after 20 samples, stops the
+run with a message that names the table and its log. So does a reference
+sample in which Q does not take and keep its level.
+
+The samples of a search are short. Each transient stops one settling time
+(3 ns plus 0.1 ns for each fF of load) after the sample's last edge, and its
+pass or fail is judged there, on push-out and on the level of Q. The 5 us
+tail runs once, at the closest passing sample of the finished search. The
+tail can only turn a pass into a fail. If Q loses its level there, the
+search goes on from that point with the tail on every sample, and so does
+every later point of the same table. The reference sample of each clock slew
+always runs with the tail. The search log marks each sample with
+``tail=0`` or ``tail=1``.
+
+Each sample sends its own ngspice commands, so where its search starts and
+what it finds depend only on the samples before it in the same table, never
+on the other tables or on the number of workers.
 
 Stimulus and time steps
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -460,14 +543,44 @@ transient, and each search sample adds a line to the log with its offset, its
 verdict and its margin. Each source is held to 100 points, because ngspice
 drops a longer ``alter`` vector without a message.
 
-Samples with the 5 us tail run with a largest time step of 10 ns. A grid
-source in the deck places a breakpoint every 20 ps from 0.5 ns before to
-3 ns after each edge, and across the whole 4 ns on either side of the
-capturing edge, so the step is at most 20 ps wherever an edge can fall. The
-coarse step keeps the tail cheap. The review of the plan change in
-:doc:`design_review` found a 5 us tail to cost 0.12 s at a 10 ns step and
-9.3 s at 100 ps. The clock-to-Q, clear and pin runs have no tail and use a
-20 ps largest step throughout.
+Constraint and pulse samples run with a largest time step of 10 ns. Two
+pulse sources in the deck, with corners every 20 ps, are moved by each sample
+to its own measured edges: the capturing clock edge and the data, clock or
+RESET_B edge that the search moves, from 0.1 ns before each ramp to 1.5 ns
+after it, which covers Q's response. The step is therefore at most 20 ps
+around the edges of that sample and nowhere else, and the clock-in edges
+before it are taken at the simulator's own step. The coarse step keeps the
+tail cheap. The review of the plan change in :doc:`design_review` found a
+5 us tail to cost 0.12 s at a 10 ns step and 9.3 s at 100 ps. The clock-to-Q,
+clear and pin runs have no tail and use a 20 ps largest step throughout. The
+leakage runs keep one grid source with a breakpoint every 20 ps from 0.5 ns
+before to 3 ns after each of their three edges.
+
+One setup sample of uf_tspc_dffr_1 at tt (D rising, 70 ps clock slew) was
+profiled before this method was chosen. Timed in one ngspice session on a
+loaded 8-core machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - sample
+     - time
+   * - 5 us tail, 20 ps breakpoints across every window of the table
+     - 1.04 s
+   * - short transient, the same breakpoints
+     - 0.87 s
+   * - 5 us tail, breakpoints around the sample's own edges
+     - 0.22 s
+   * - short transient, breakpoints around the sample's own edges
+     - 0.16 s
+   * - short transient, no breakpoints
+     - 0.03 s
+
+The breakpoints across the table's windows, which cover the clock-in edges
+and the whole 8 ns over which the data edge can move, took about 80% of the
+sample and the tail about 16%. Loading the whole combined library took
+another 10 to 12 s in every process.
 
 Leakage
 ~~~~~~~
@@ -658,9 +771,11 @@ finish. Each table comes from its own ngspice process, which loads the models
 afresh, so nothing carries over from one table to the next. A flop table
 sends its samples in a fixed order, and its search has no random element.
 Its constraints are interpolated rather than quantised to a sample step, which
-could move by a step between runs. ``tests/test_sequential.py`` holds two runs
-of one flop table identical, but no test compares two whole files that hold
-the flop. Numbers are written to six significant digits. The first line of
+could move by a step between runs. ``tests/test_sequential.py`` holds a setup
+and a hold table of uf_tspc_dffr_1 identical when they run on 1 worker and on
+2 workers in the opposite order, and ``tests/test_characterise_runs.py`` holds
+the whole Liberty of uf_inv_1 byte-identical on 1 and 2 workers. No test
+compares two whole files that hold a flop. Numbers are written to six significant digits. The first line of
 each file records the command with the cells, corners, slews and loads that
 you gave. It leaves out ``--jobs`` and the folders, which do not change the
 results. Make the committed files with ``make lib``, so that this line stays
@@ -704,8 +819,8 @@ when one of them fails at a later corner.
        characteriser does not take (see Flops)
      - the cell and the key or expression
    * - a search with no pass and fail in 20 samples, one that reaches 4 ns
-       from the clock edge, one still more than 5 ps wide after 20 samples,
-       a reference sample in which Q does not take and keep its level
+       from the clock edge, one not within 1% or 2 ps after 20 samples, a
+       reference sample in which Q does not take and keep its level
      - the table, and the log for a search
    * - a flop's leakage that moves by more than 10% between the last two
        100 ns windows, or a Q that loses its level in the leakage run

@@ -352,18 +352,20 @@ def agrees(value, points):
 def setups(tmp_path_factory):
     folder = tmp_path_factory.mktemp("setups")
     target = flop_target(netlist_copy(folder / "cell", ROOT / "cells" / f"{NAME}.spice"))
-    table = job(target, "setup", "fall")
-    print("characterising setup of D falling twice, on 2 workers")
-    return run_jobs([table, table], SLEWS, LOADS, folder / "run", 2)
+    setup, hold = job(target, "setup", "fall"), job(target, "hold", "rise")
+    print("characterising setup and hold of D on 1 worker, then in the other order on 2 workers")
+    first = run_jobs([setup, hold], SLEWS, LOADS, folder / "one", 1)
+    second = run_jobs([hold, setup], SLEWS, LOADS, folder / "two", 2)
+    return first, second[::-1]
 
 
-def test_two_runs_are_identical(setups):
+def test_runs_on_either_pool_are_identical(setups):
     print(setups)
     assert setups[0] == setups[1]
 
 
 def test_setup_against_second_simulation(setups, second):
-    agrees(setups[0]["values"][0], second)
+    agrees(setups[0][0]["values"][0], second)
 
 
 def test_swapped_clock_edge_is_caught(tmp_path, second, monkeypatch):
