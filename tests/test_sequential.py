@@ -16,6 +16,7 @@ from utfold.characterise.search import Sample, boundary, interpolate, resolved, 
 from utfold.characterise.sequential import OFFSET_RANGE, constraint_sample, frame, judged, slowest
 from utfold.characterise.targets import Target, flop_jobs, read_extracted, read_flop
 from utfold.liberty import Corner, liberty_function
+from utfold.models import cut
 from utfold.netlist import UtfoldError, read_cell, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -323,6 +324,7 @@ def second(tmp_path_factory):
     folder = tmp_path_factory.mktemp("second")
     print("running tests/cases/characterise/dffr_setup_second.sp")
     shutil.copy(CASES / "dffr_setup_second.sp", folder)
+    shutil.copy(cut("tt"), folder)
     netlist_copy(folder, ROOT / "cells" / f"{NAME}.spice")
     result = subprocess.run(["ngspice", "-b", "dffr_setup_second.sp"], cwd=folder,
                             capture_output=True, text=True)

@@ -17,18 +17,18 @@ from .library import flop_cell, flop_notes
 from .power import flop_static, static_windows
 from .pulses import clear_table, pulse_width
 from .runner import GRIDS, LEAKAGE_GMIN, LOADS, MODELS, SLEWS, Session, flop_deck, model_cuts
-from .sequential import clock_q_table, constraint_table
+from .sequential import clock_in_windows, clock_q_table, constraint_table
 from .targets import default_cells, load_target, plan, read_corners
 
 
 COMMAND = "python -m utfold characterise"
 
 # flop jobs: the table runner, the deck's fixed grid windows and its gmin
-SESSIONS = {"setup": (constraint_table, None, None),
-            "hold": (constraint_table, None, None),
-            "recovery": (constraint_table, None, None),
-            "removal": (constraint_table, None, None),
-            "pulse": (pulse_width, None, None),
+SESSIONS = {"setup": (constraint_table, clock_in_windows, None),
+            "hold": (constraint_table, clock_in_windows, None),
+            "recovery": (constraint_table, clock_in_windows, None),
+            "removal": (constraint_table, clock_in_windows, None),
+            "pulse": (pulse_width, clock_in_windows, None),
             "clock_q": (clock_q_table, None, None),
             "clear": (clear_table, None, None),
             "flop_static": (flop_static, static_windows, LEAKAGE_GMIN)}

@@ -63,8 +63,11 @@ GRID_STEP = 20e-12
 TAIL_STEP = 10e-9
 GRID_BEFORE = 0.5e-9
 GRID_AFTER = 3e-9
-EDGE_BEFORE = 0.1e-9
+# A grid corner that lands on a ramp's own corner, off by rounding, stops ngspice with a timestep
+# too small, so the grid starts half a step off the ramp.
+EDGE_BEFORE = 0.09e-9
 EDGE_AFTER = 1.5e-9
+CLOCK_IN_AFTER = 0.5e-9
 GRIDS = 2
 PHASE = 5e-6
 KEPT = 0.1

@@ -2,10 +2,10 @@
 from dataclasses import dataclass
 
 from ..netlist import UtfoldError
-from .runner import (DELAY_THRESHOLD, GRID_STEP, KEPT, PHASE, SETTLE, SETTLE_PER_FARAD, SLEW_HIGH,
-                     SLEW_LOW, START, Stimulus, TAIL_STEP, _cross, _energy, _energy_keys, _find,
-                     _full, _run, _settled, _static_ramp, _text, edge_windows, grid_commands,
-                     internal_energy)
+from .runner import (CLOCK_IN_AFTER, DELAY_THRESHOLD, EDGE_BEFORE, GRID_STEP, KEPT, PHASE, SETTLE,
+                     SETTLE_PER_FARAD, SLEW_HIGH, SLEW_LOW, START, Stimulus, TAIL_STEP, _cross,
+                     _energy, _energy_keys, _find, _full, _run, _settled, _static_ramp, _text,
+                     edge_windows, grid_commands, internal_energy)
 from .search import Sample, tail_search
 
 
@@ -42,6 +42,16 @@ def frame(slews, loads, reach):
     move = fall + ramp + settle
     capture = move + ramp + settle + reach + ramp + _full(max(slews))
     return Frame(prime, fall, move, capture, ramp, load)
+
+
+def clock_in_windows(job, slews, loads):
+    """Small steps around the edges that clock in a level, shared by every sample of a job.
+
+    Without them the stored level differs enough to move a marginal pulse width by 5 ps.
+    """
+    edges = frame(slews, loads, 0.0)
+    return [(moment - edges.ramp / 2 - EDGE_BEFORE, moment + edges.ramp / 2 + CLOCK_IN_AFTER)
+            for moment in (edges.prime, edges.fall, edges.move)]
 
 
 def _primed(job, frame, data, clock_low=True):

@@ -1,5 +1,5 @@
 uf_tspc_dffr_1 setup of a falling D by a sweep of the data edge, tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include g5v0d10v5_tt.spice
 .include uf_tspc_dffr_1.spice
 .temp 25
 .param su = 4n
