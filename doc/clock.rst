@@ -205,8 +205,9 @@ of ``signoff/utfold.limits.toml`` and the bench, and run::
 
     signoff sim CONFIG clock
 
-``tests/test_clock_bench.py`` runs the bench in this way on a fresh build of
-both flops and compares each kind of figure of each flop with a second source.
+``tests/test_clock_bench.py`` runs after ``signoff run``. It reads the bench's
+figures from the logs that the run keeps in build/signoff/utfold/spec/clock and
+compares each kind of figure of each flop with a second source.
 
 .. list-table::
    :header-rows: 1

@@ -8,6 +8,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from conftest import built_file
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 NAMES = list(tomllib.loads((CELLS / "library.toml").read_text())["cell"])
@@ -16,14 +18,16 @@ LI1 = (67, 20)
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folders = {}
-    for backend in ("laygo2", "gdstk"):
-        out = tmp_path_factory.mktemp(backend)
-        command = [sys.executable, "-m", "utfold", "build", "--cells-dir", str(CELLS),
-                   "--out", str(out), "--backend", backend]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stderr
-        folders[backend] = out / "gds"
+    # read the laygo2 side from make cells, which uses the default back end
+    for name in NAMES:
+        built_file("gds", name, "gds")
+    folders = {"laygo2": ROOT / "build" / "gds"}
+    out = tmp_path_factory.mktemp("gdstk")
+    command = [sys.executable, "-m", "utfold", "build", "--cells-dir", str(CELLS),
+               "--out", str(out), "--backend", "gdstk"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    folders["gdstk"] = out / "gds"
     return folders
 
 

@@ -3,13 +3,13 @@
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import extracted_netlist, matching_gds
 from utfold import clock, structures
 from utfold.build import build
 from utfold.emit import write_gds
@@ -509,8 +509,9 @@ def flop_cells(name, run):
 
 
 def check_flop(name):
-    """Build a flop, extract it in a run folder of its own, and hold the clock-pin and
-    clock-energy estimates from its layout to the extracted cell's figures within FACTOR.
+    """Build a flop, check it against build/gds, read its netlist from make extract, and hold
+    the clock-pin and clock-energy estimates from its layout to the extracted cell's figures
+    within FACTOR.
     The folder is removed after a pass and kept after a failure."""
     RUNS.mkdir(parents=True, exist_ok=True)
     run = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=RUNS))
@@ -522,15 +523,9 @@ def check_flop(name):
 def compare_flop(name, run):
     cells = flop_cells(name, run)
     cell, layout = build(name, cells)
-    write_gds(layout, run / "gds" / f"{name}.gds")
-    (run / "extract.toml").write_text(
-        f'name = "clock_{name}"\nkind = "cells"\nkit = "sky130"\n\n[library]\ncells = ["{name}"]\n'
-        f'layout = "gds/{{cell}}.gds"\nschematic = "{(cells / name).resolve()}.spice"\n')
-    print(f"{name}: signoff extract in {run}")
-    result = subprocess.run(["signoff", "extract", "extract.toml", name], cwd=run,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    netlist = run / "build" / "extracted" / f"{name}.spice"
+    matching_gds(name, layout, run)
+    netlist = extracted_netlist(name)
+    print(f"{name}: reading {netlist}")
     measured = clock.measure_extracted(cell, netlist, run / "spice")
 
     model = clock.ClockModel(cell)

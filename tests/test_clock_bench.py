@@ -2,40 +2,25 @@
 
 import re
 import shutil
-import subprocess
 import tempfile
-import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
+from conftest import built_cell, extracted_netlist, report_figure, signoff_file, signoff_report
 from utfold import clock, structures
-from utfold.build import build
-from utfold.emit import write_gds
-from utfold.netlist import read_library
+from utfold.models import include
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "clock.sp"
-LIMITS = ROOT / "signoff" / "utfold.limits.toml"
 RUNS = ROOT / "build" / "clock" / "bench"
 FLOPS = ("uf_tspc_dffr_1", "uf_tspc_sdffr_1")
+CORNERS = ("tt", "ss")
 
-# library entries to use until cells/library.toml lists each flop
-ENTRIES = {
-    "uf_tspc_dffr_1": """[cell.uf_tspc_dffr_1]
-pins = { CLK = "clock", D = "input", RESET_B = "input", Q = "output" }
-function = { Q = "D" }
-dynamic = ["x", "y", "qn"]
-""",
-    "uf_tspc_sdffr_1": """[cell.uf_tspc_sdffr_1]
-kind = "logic"
-pins = { CLK = "clock", D = "input", RESET_B = "input", SE = "input", SI = "input", Q = "output" }
-function = { Q = "IQ" }
-ff = { state = "IQ", next_state = "(SE & SI) | (!SE & D)", clocked_on = "CLK", clear = "!RESET_B" }
-dynamic = ["x", "y", "qn"]
-""",
-}
+# the clock deck's runs in signoff run, and the rows that hold the larger corner
+BENCH = Path("spec") / "clock"
+ROWS = {"clk_cap_a0": "cap_a0_ff", "clk_cap_a1": "cap_a1_ff",
+        "clk_energy_a0": "energy_a0_pj", "clk_energy_a1": "energy_a1_pj"}
 
 # The bench and measure_extracted drive the same edges at different periods, and the
 # held data levels differ by 7 to 10% in pin capacitance, so 3% also catches swapped levels.
@@ -43,60 +28,20 @@ PIN_TOLERANCE = 0.03
 INTERNAL_TOLERANCE = 0.10
 FACTOR = 1.5
 
-
-def copy_cells(run):
-    """Schematics of the flops and the tap, with library entries, in run/cells."""
-    folder = run / "cells"
-    folder.mkdir(parents=True)
-    for name in (*FLOPS, "uf_tap_1"):
-        shutil.copy(ROOT / "cells" / f"{name}.spice", folder)
-
-    # add the entries that cells/library.toml lacks
-    library = ROOT / "cells" / "library.toml"
-    listed = read_library(library).get("cell", {})
-    text = library.read_text() if "uf_tap_1" in listed else '[cell.uf_tap_1]\nkind = "tap"\n'
-    for name in FLOPS:
-        if name not in listed:
-            print(f"{name} is not in {library}; using the entry of this test")
-            text += f"\n{ENTRIES[name]}"
-    (folder / "library.toml").write_text(text)
-    return folder
+pytestmark = pytest.mark.after_signoff
 
 
-def run_signoff(arguments, run):
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    print(f"signoff {' '.join(arguments)} in {run}")
-    result = subprocess.run(["signoff", *arguments], cwd=run, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
-
-
-def corners():
-    """The [[corner]] tables of the locked limits, without their spec rows."""
-    text = ""
-    for corner in tomllib.loads(LIMITS.read_text())["corner"]:
-        text += "[[corner]]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"')
-                                         for key, value in corner.items()) + "\n"
-    return text
-
-
-def bench_figures(run):
-    """Every 'name = number' line of the clock bench for each flop at each corner, from
-    signoff sim."""
-    config = run / "clock.toml"
-    cells = ", ".join(f'"{name}"' for name in (*FLOPS, "uf_tap_1"))
-    config.write_text(
-        f'name = "clock_bench"\nkind = "cells"\nkit = "sky130"\n\n{corners()}[library]\n'
-        f'cells = [{cells}]\nlayout = "gds/{{cell}}.gds"\n'
-        f'schematic = "{run / "cells"}/{{cell}}.spice"\ntap = "uf_tap_1"\n\n'
-        f'[[bench]]\nname = "clock"\ndeck = "{BENCH}"\n')
-    run_signoff(["sim", config.name, "clock"], run)
+def bench_figures():
+    """Every 'name = number' line of the clock bench for each flop at each corner, from the
+    logs of signoff run, once the bench ran on the extracted flops of the build."""
     figures = {name: {} for name in FLOPS}
-    for corner in ("tt", "ss"):
-        log = run / "build" / "signoff" / "clock_bench.sim.clock" / "spec" / "clock" / corner / "run.log"
-        assert log.is_file(), f"no bench log {log}"
+    for corner in CORNERS:
+        cells = signoff_file(BENCH / corner / "cells.spice")
+        text = signoff_file(BENCH / corner / "run.log")
         for name in FLOPS:
-            found = dict(re.findall(rf"^{name}_(\w+) = (\S+)$", log.read_text(), re.M))
+            assert extracted_netlist(name).read_text().strip() in cells, \
+                f"the clock bench at {corner} did not run on build/extracted/{name}.spice"
+            found = dict(re.findall(rf"^{name}_(\w+) = (\S+)$", text, re.M))
             figures[name][corner] = {key: float(value) for key, value in found.items()}
             print(f"bench {name} {corner}: {figures[name][corner]}")
     return figures
@@ -113,7 +58,7 @@ def node_capacitance(name, netlist, nodes, run):
         wiring[second] += value * 1e15
 
     # swing each node on copies of its own devices
-    lines = [f"* device capacitance of the nodes of {name}", f'.include "{clock.model_file()}"',
+    lines = [f"* device capacitance of the nodes of {name}", include("tt"),
              ".temp 25", f"vdd vdd 0 {clock.VDD}"]
     for node in nodes:
         lines.append(f"vs_{node} s_{node} 0 pwl(0 0 1n 0 2n {clock.VDD} 4n {clock.VDD})")
@@ -137,35 +82,19 @@ def node_capacitance(name, netlist, nodes, run):
 
 @pytest.fixture(scope="module")
 def flops(request):
-    """The built flops, the bench's figures, and their extracted netlists. The run folder is
+    """The flops drawn now, the bench's figures, and their extracted netlists. The run folder is
     removed after the module passes and kept after a failure."""
+    report = signoff_report()
+    figures = bench_figures()
     RUNS.mkdir(parents=True, exist_ok=True)
     run = Path(tempfile.mkdtemp(prefix="flops-", dir=RUNS))
     failed = request.session.testsfailed
 
-    # build the flops and the tap
-    cells = copy_cells(run)
-    built = {}
-    for name in (*FLOPS, "uf_tap_1"):
-        print(f"building {name}")
-        built[name] = build(name, cells)
-        write_gds(built[name][1], run / "gds" / f"{name}.gds")
-
-    # run the bench at both corners
-    figures = bench_figures(run)
-
-    # extract the flops for the hand calculation and the second simulation
-    names = ", ".join(f'"{name}"' for name in FLOPS)
-    (run / "extract.toml").write_text(
-        f'name = "clock_bench_extract"\nkind = "cells"\nkit = "sky130"\n\n[library]\n'
-        f'cells = [{names}]\nlayout = "gds/{{cell}}.gds"\nschematic = "{run / "cells"}/{{cell}}.spice"\n')
-    run_signoff(["extract", "extract.toml", *FLOPS], run)
-
     found = {}
     for name in FLOPS:
-        cell, layout = built[name]
-        netlist = run / "build" / "extracted" / f"{name}.spice"
-        found[name] = (cell, layout, figures[name], netlist, run)
+        print(f"building {name}")
+        cell, layout = built_cell(name, run)
+        found[name] = (cell, layout, figures[name], extracted_netlist(name), run, report)
     yield found
     if request.session.testsfailed == failed:
         shutil.rmtree(run)
@@ -177,13 +106,23 @@ def flop(request, flops):
 
 
 def test_bench_prints_every_figure(flop):
-    cell, _, figures, _, _ = flop
+    cell, _, figures, _, _, _ = flop
     names = ["cap_a0_ff", "cap_a1_ff", "energy_a0_pj", "energy_a1_pj", "energy_a0_internal_pj",
              "energy_a0_pin_pj", "energy_a1_internal_pj", "energy_a1_pin_pj"]
     for corner in ("tt", "ss"):
         assert figures[corner]["clock_state_errors"] == 0
         missing = [name for name in names if name not in figures[corner]]
         assert not missing, f"{cell.name} {corner}: bench printed no {missing}"
+
+
+def test_report_holds_the_larger_corner(flop):
+    cell, _, figures, _, _, report = flop
+    for row, key in ROWS.items():
+        name = f"spec.{cell.name.removeprefix('uf_')}_{row}"
+        values = [figures[corner][key] for corner in CORNERS]
+        found = report_figure(report, name)
+        print(f"{name}: report {found}, bench {dict(zip(CORNERS, values))}")
+        assert found == pytest.approx(max(values), rel=1e-5)
 
 
 @pytest.mark.parametrize("corner, vdd", [("tt", 3.3), ("ss", 3.0)])
@@ -202,7 +141,7 @@ def test_energy_is_internal_plus_pin(flop, corner, vdd):
 
 
 def test_pin_against_second_simulation(flop):
-    cell, _, figures, netlist, run = flop
+    cell, _, figures, netlist, run, _ = flop
     measured = clock.measure_extracted(cell, netlist, run / f"measured_{cell.name}")
     for case, key in (("data0", "cap_d0_ff"), ("data1", "cap_d1_ff")):
         second = measured.pin[case, "rise"]
@@ -217,7 +156,7 @@ def test_pin_against_second_simulation(flop):
 
 
 def test_pin_against_estimate(flop):
-    cell, layout, figures, _, _ = flop
+    cell, layout, figures, _, _, _ = flop
     estimate = clock.ClockModel(cell).pin(clock.view_from_layout(cell, layout)).total
     bench = figures["tt"]["cap_a0_ff"]
     print(f"{cell.name} clock pin: bench {bench:.3f} fF, utfold.clock estimate {estimate:.3f} fF")
@@ -225,7 +164,7 @@ def test_pin_against_estimate(flop):
 
 
 def test_energy_against_toggling_nodes(flop):
-    cell, _, figures, netlist, run = flop
+    cell, _, figures, netlist, run, _ = flop
     rates = {case: clock.toggles(cell, case=case) for case in clock.CASES}
     nodes = sorted({node for found in rates.values() for node in found} | {"CLK"})
     capacitance = node_capacitance(cell.name, netlist, nodes, run)

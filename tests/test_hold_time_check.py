@@ -4,12 +4,14 @@ import os
 import re
 from pathlib import Path
 
-from conftest import extracted_flops
+import pytest
+
+from conftest import (deck_corner, extracted_flops, printed_figure, report_figure, signoff_file,
+                      signoff_report)
 from utfold.margins import compose_deck, corner_header, run_deck
 from utfold.structures import read_extracted
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "leakage.sp"
 LONE_NFET = ROOT / "tests" / "cases" / "margins" / "lone_nfet.sp"
 RUNS = ROOT / "build" / "hold_time_check"
 KIT = "sky130A/libs.tech/combined/continuous"
@@ -17,6 +19,11 @@ CELL = "uf_tspc_dffr_1"
 CASE = "clk_low_d0_held"
 WINDOW_US = 1000
 EPSILON_0 = 8.8542e-12
+
+# the leaky command's run of the leakage deck at sf, and the row that holds the worse corner
+LEAKY = Path("spec") / "leaky" / "tt"
+BENCH_LOG = LEAKY / "sf" / "leakage" / "run.log"
+ROW = "spec.tspc_dffr_1_hold_time_leaky"
 
 # At sf, qn's pull-down leaks over 1000 times more than its pull-ups (1067 pA
 # against 0.89 pA in the leakage bench at 3.6 V, 100 C).
@@ -153,13 +160,19 @@ def qn_capacitance(netlist):
     return wiring, gates, junctions
 
 
+@pytest.mark.after_signoff
 def test_qn_hold_time_against_hand_calculation():
-    print("extracting the flops")
+    report = signoff_report()
     folder = extracted_flops()
     RUNS.mkdir(parents=True, exist_ok=True)
     netlist = RUNS / "flops.spice"
     netlist.write_text("".join((folder / f"{name}.spice").read_text()
                                for name in ("uf_tspc_dffr_1", "uf_tspc_sdffr_1")))
+
+    # check that the leaky command ran on the same extracted flop
+    cells = signoff_file(LEAKY / "cells.spice")
+    assert (folder / f"{CELL}.spice").read_text().strip() in cells, \
+        f"the leaky command's cells.spice does not hold build/extracted/{CELL}.spice"
 
     # off current of the lone device
     off_pa = figure(r"^nfet_off_pa = (\S+)$", run("lone_nfet", LONE_NFET, netlist), "off current")
@@ -180,12 +193,18 @@ def test_qn_hold_time_against_hand_calculation():
         print(f"qn {part} of {name}: {value * 1e15:.3f} fF")
     print(f"qn total: {total * 1e15:.3f} fF")
 
+    # bench figure of the case at sf, no shorter than the report's worst case
+    deck = signoff_file(BENCH_LOG.with_name("run.sp"))
+    assert deck_corner(deck) == (CORNER, VDD, TEMP), f"{BENCH_LOG.with_name('run.sp')} is not at {CORNER}"
+    simulated_us = printed_figure(signoff_file(BENCH_LOG), f"raw__{CELL}__{CASE}__hold_us__g15", BENCH_LOG)
+    worst_us = report_figure(report, ROW)
+    print(f"{ROW} in the report: {worst_us:.2f} us; {CASE} at {CORNER} in {BENCH_LOG}: {simulated_us:.2f} us")
+    assert simulated_us >= worst_us, f"{CASE} at {CORNER} is shorter than the worst case in the report"
+
     # hand figure against the bench
     predicted_us = total * (VDD - threshold) / (off_pa * 1e-12) * 1e6
     print(f"hand hold time: {total * 1e15:.3f} fF * {VDD - threshold:.3f} V / {off_pa:.2f} pA = "
           f"{predicted_us:.2f} us")
-    log = run("leakage", BENCH, netlist)
-    simulated_us = figure(rf"^raw__{CELL}__{CASE}__hold_us__g15 = (\S+)$", log, f"{CASE} hold time")
     ratio = simulated_us / predicted_us
     print(f"bench hold time of {CELL} {CASE}: {simulated_us:.2f} us, ratio {ratio:.3f}")
     assert simulated_us < WINDOW_US, f"Q held for the whole {WINDOW_US} us window, so the time is only a bound"

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import built_file
 from utfold.match import compare
 from utfold.netlist import UtfoldError
 
@@ -25,13 +26,13 @@ def build(out, cells_dir, names=()):
 
 
 @pytest.fixture(scope="module")
-def library_cdl(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("library"), CELLS)
+def library_cdl():
+    return {name: built_file("cdl", name, "cdl") for name in NAMES}
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_built_cell(library_cdl, name):
-    assert compare(CELLS / f"{name}.spice", library_cdl / f"{name}.cdl", name) == []
+    assert compare(CELLS / f"{name}.spice", library_cdl[name], name) == []
 
 
 def test_folded_device(tmp_path):

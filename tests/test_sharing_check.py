@@ -4,14 +4,17 @@ import os
 import re
 from pathlib import Path
 
-from conftest import extracted_flops
-from utfold.margins import compose_deck, corner_header, run_deck
+import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "sharing.sp"
+from conftest import (deck_corner, extracted_flops, printed_figure, report_figure, signoff_file,
+                      signoff_report)
+
 KIT = Path("sky130A") / "libs.tech" / "combined"
 EPSILON_0 = 8.8541878128e-12
-RAW = re.compile(r"^raw__(\w+?)__(\w+?)__droop_pct__g(15|14) = (\S+)\s*$", re.MULTILINE)
+
+# the sharing deck's run at tt in signoff run, and the row that holds its worst case
+BENCH = Path("spec") / "sharing" / "tt"
+ROW = "spec.tspc_sdffr_1_sharing"
 
 # the checked figure and its corner
 CELL = "uf_tspc_sdffr_1"
@@ -148,7 +151,8 @@ def node_capacitance(path, node, level, vdd, known):
     return parts, coupling
 
 
-def test_qn_step_against_divider(tmp_path):
+@pytest.mark.after_signoff
+def test_qn_step_against_divider():
     """qn of uf_tspc_sdffr_1 floating low while SI falls in the low phase, at tt.
 
     This node is chosen because its move is set by wiring alone. With SE high
@@ -166,24 +170,26 @@ def test_qn_step_against_divider(tmp_path):
     leaves the smaller offset. The offset is not part of the divider, so the
     bench reads below the hand figure.
     """
+    report = signoff_report()
     folder = extracted_flops()
-    netlist = tmp_path / "flops.spice"
-    netlist.write_text("".join((folder / f"{name}.spice").read_text() + "\n"
-                               for name in ("uf_tspc_dffr_1", "uf_tspc_sdffr_1")))
 
-    # run the bench at tt
-    print(f"running {BENCH.name} at {PROCESS}, {VDD} V, {TEMP} C")
-    text = compose_deck(BENCH, corner_header(PROCESS, VDD, TEMP), netlist)
-    log = run_deck(text, tmp_path / PROCESS)
-    figures = {(cell, case, gmin): float(value)
-               for cell, case, gmin, value in RAW.findall(log.read_text())}
-    print(f"{len(figures)} raw figures in {log}")
-    assert (CELL, CASE, "15") in figures, f"{log}: no raw__{CELL}__{CASE}__droop_pct__g15"
-    simulated = figures[(CELL, CASE, "15")]
+    # check that the bench ran on the same extracted flop
+    cells = signoff_file(BENCH / "cells.spice")
+    assert (folder / f"{CELL}.spice").read_text().strip() in cells, \
+        f"the sharing bench's cells.spice does not hold build/extracted/{CELL}.spice"
+
+    # read the bench's figure at tt, no larger than the report's worst case
+    deck = BENCH / "run.sp"
+    assert deck_corner(signoff_file(deck)) == (PROCESS, VDD, TEMP), f"{deck} is not at {PROCESS}"
+    log = BENCH / "run.log"
+    text = signoff_file(log)
+    simulated = printed_figure(text, f"raw__{CELL}__{CASE}__droop_pct__g15", log)
+    worst = report_figure(report, ROW)
+    print(f"{ROW} in the report: {worst:.2f} %; {CASE} at {PROCESS} in {log}: {simulated:.2f} %")
+    assert simulated <= worst, f"{CASE} droops more than the worst case in the report"
     for edge in ("fast", "slow"):
-        start = re.search(rf"^start_qn_si_toggle_{edge}\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
-        assert start, f"{log}: no start_qn_si_toggle_{edge}"
-        print(f"qn before SI falls, {edge} clock edge: {float(start.group(1)) * 1000:.0f} mV")
+        start = printed_figure(text, f"start_qn_si_toggle_{edge}", log)
+        print(f"qn before SI falls, {edge} clock edge: {start * 1000:.0f} mV")
 
     # add up the capacitance on qn, held near VGND
     known = corner_parameters(PROCESS)

@@ -26,9 +26,11 @@ You need two commands. Both set up a Python virtual environment in `.venv` on fi
 | command | what it does |
 | --- | --- |
 | `make` | builds every cell into build/ (GDS, LEF, CDL, Verilog) |
-| `make test` | runs the unit tests, builds and characterises the cells, and runs the whole `signoff run signoff/utfold.toml` |
+| `make test` | builds, extracts and characterises the cells, places and routes the block, runs the unit tests and the whole `signoff run signoff/utfold.toml`, and then runs the tests that compare its figures with a hand calculation or a second simulation |
 
 `make block` regenerates the PRBS netlist and places and routes it into build/block/. `make lib` extracts the cells with `signoff extract` and characterises them with ngspice into build/lib/. `make views` copies the built LEF, Verilog and Liberty over the committed views in lef/, verilog/ and lib/, which `signoff run` compares with a fresh build. The Verilog models take their specify delays from the committed Liberty, so run `make views` a second time after the Liberty changes.
+
+`make unit` runs the unit tests alone, on the extracted cells in build/extracted, and fails when a netlist there is missing or older than its GDS. `make checks` runs only the tests marked `after_signoff`. These read build/signoff/utfold/report.json and the logs beside it, and fail when the report is missing or older than build/gds and build/extracted.
 
 ## Required tools
 
