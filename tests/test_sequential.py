@@ -13,7 +13,9 @@ from utfold.characterise import run_jobs, runner, search
 from utfold.characterise.library import settled, worst_case
 from utfold.characterise.runner import Stimulus
 from utfold.characterise.search import Sample, boundary, interpolate, resolved, tail_search
-from utfold.characterise.sequential import OFFSET_RANGE, constraint_sample, frame, judged, slowest
+from utfold.characterise.search import RESOLUTION
+from utfold.characterise.sequential import (OFFSET_RANGE, PUSH_OUT, constraint_sample, frame, judged,
+                                           pushed_out, slowest)
 from utfold.characterise.targets import Target, flop_jobs, read_extracted, read_flop
 from utfold.liberty import Corner, liberty_function
 from utfold.models import cut
@@ -118,6 +120,34 @@ def test_search_ends_within_one_percent():
     found, taken = boundary(step(812.3e-12), 300e-12, 100e-12)
     print(f"{found * 1e12:.2f} ps after {len(taken)} samples")
     assert abs(found - 812.3e-12) <= 0.01 * 812.3e-12 / 2 + 1e-15
+
+
+def hyperbolic(point, reference=3e-10, scale=20e-12):
+    """Push-out samples of a delay that grows as 1 / (offset - t0), 10% over the reference at point."""
+    origin = point - scale / PUSH_OUT
+
+    def sample(at):
+        delay = reference * (1 + scale / (at - origin)) if at > origin else None
+        return judged(at, delay, reference, 0.1)
+    return sample
+
+
+@pytest.mark.parametrize("point", [83.7e-12, 346.2e-12])
+def test_straightened_search_finds_a_hyperbolic_point_sooner(point):
+    counts = []
+    for straighten in (None, pushed_out):
+        found, taken = boundary(hyperbolic(point), 100e-12, 20e-12, straighten=straighten)
+        print(f"straighten {straighten is not None}: {found * 1e12:.3f} ps in {len(taken)} samples")
+        assert abs(found - point) <= max(0.01 * point, RESOLUTION)
+        counts.append(len(taken))
+    assert counts[1] <= counts[0]
+
+
+@pytest.mark.parametrize("margin, value", [(0.0, 0.0), (0.05, 10.0), (-0.1, -5.0), (0.1, None),
+                                           (0.2, None)])
+def test_pushed_out_margin(margin, value):
+    result = pushed_out(margin)
+    assert result == (None if value is None else pytest.approx(value))
 
 
 def tailed(short_point, tail_point, calls):

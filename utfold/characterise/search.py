@@ -36,14 +36,18 @@ def resolved(passing, failing, resolution=RESOLUTION, share=RESOLUTION_SHARE):
 
 
 def boundary(sample, start, step, lower=-math.inf, upper=math.inf, limit=SEARCH_SAMPLES,
-             resolution=RESOLUTION, share=RESOLUTION_SHARE, trace=None, first=None):
+             resolution=RESOLUTION, share=RESOLUTION_SHARE, trace=None, first=None,
+             straighten=None):
     """The failure point of a quantity that passes above it, and the samples taken.
 
     The search steps from start by a doubling step until one sample passes and one fails, then
     narrows that pair, by the Illinois form of false position where both samples have a margin
-    and by halving where one has none, and interpolates the closest pair. A first sample already
-    taken at start counts towards the limit.
+    and by halving where one has none, and interpolates the closest pair. straighten maps a
+    margin to a value closer to linear in the offset, or to None where it can't, and false
+    position works on that value. A first sample already taken at start counts towards the
+    limit.
     """
+    straighten = straighten or (lambda margin: margin)
     taken = [first] if first else []
 
     def take(at):
@@ -78,15 +82,28 @@ def boundary(sample, start, step, lower=-math.inf, upper=math.inf, limit=SEARCH_
     last = None
     while not resolved(passing, failing, resolution, share) and len(taken) < limit:
         width = passing.at - failing.at
-        high = None if passing.margin is None else passing.margin * scale[True]
-        low = None if failing.margin is None else failing.margin * scale[False]
+        high, low = (None if end.margin is None else straighten(end.margin)
+                     for end in (passing, failing))
+        high = None if high is None else high * scale[True]
+        low = None if low is None else low * scale[False]
 
-        # a margin that jumps across the point says nothing about where, so such pairs are halved
-        if high is None or low is None or high <= 0 or not 0.1 <= -low / high <= 10:
+        # an estimate close to one end is stepped just past the stop from it, which closes the
+        # pair if the estimate holds; a margin that jumps across the point says nothing about
+        # where, so such pairs are halved
+        near = max(share * max(abs(passing.at), abs(failing.at)), resolution) * 0.9
+        if high is None or low is None:
+            at = (passing.at + failing.at) / 2
+        elif high <= 0:
+            at = passing.at - near
+        elif not 0.02 <= -low / high <= 50:
             at = (passing.at + failing.at) / 2
         else:
             at = interpolate(passing, failing, high, low)
-            at = min(max(at, failing.at + width / 10), passing.at - width / 10)
+            if at - failing.at < near:
+                at = failing.at + near
+            elif passing.at - at < near:
+                at = passing.at - near
+        at = min(max(at, failing.at + width / 10), passing.at - width / 10)
         result = take(at)
         if result.passed:
             passing = result
@@ -107,7 +124,7 @@ def closest_pass(taken):
 
 
 def tail_search(sample, start, step, lower=-math.inf, upper=math.inf, limit=SEARCH_SAMPLES,
-                trace=None, tailed=False):
+                trace=None, tailed=False, straighten=None):
     """The failure point from short samples, confirmed by one sample that runs the tail.
 
     sample(at, tail) judges a short transient, or with tail the whole phase after it. The tail
@@ -119,14 +136,16 @@ def tail_search(sample, start, step, lower=-math.inf, upper=math.inf, limit=SEAR
         return sample(at, True)
 
     if tailed:
-        point, taken = boundary(tail, start, step, lower, upper, limit, trace=trace)
+        point, taken = boundary(tail, start, step, lower, upper, limit, trace=trace,
+                                straighten=straighten)
         return point, len(taken), True
     point, taken = boundary(lambda at: sample(at, False), start, step, lower, upper, limit,
-                            trace=trace)
+                            trace=trace, straighten=straighten)
     check = tail(closest_pass(taken).at)
     if trace:
         trace(check)
     if check.passed:
         return point, len(taken) + 1, False
-    point, more = boundary(tail, check.at, step, lower, upper, limit, trace=trace, first=check)
+    point, more = boundary(tail, check.at, step, lower, upper, limit, trace=trace, first=check,
+                           straighten=straighten)
     return point, len(taken) + len(more), True

@@ -130,11 +130,13 @@ def constraint_table(job, slews, loads, session):
     start, step = FIRST_GUESS[job.kind], FIRST_STEP
     for slew in slews:
         ramp = _full(slew)
+        straighten = None
         if job.kind == "removal":
             def sample(offset, tail):
                 kept = constraint_sample(job, flop_frame, ramp, offset, session, tail)[1]
                 return Sample(offset, kept >= 0, kept, tail)
         else:
+            straighten = pushed_out
             reference, kept = constraint_sample(job, flop_frame, ramp, OFFSET_RANGE, session)
             if reference is None or reference <= 0 or kept < 0:
                 raise UtfoldError(f"{job.title}: {job.cell.outputs[0]} does not take and keep "
@@ -146,7 +148,8 @@ def constraint_table(job, slews, loads, session):
                 return judged(offset, delay, reference, kept, tail)
         try:
             point, count, tailed = tail_search(sample, start, step, -OFFSET_RANGE, OFFSET_RANGE,
-                                               trace=session.trace, tailed=any(tails))
+                                               trace=session.trace, tailed=any(tails),
+                                               straighten=straighten)
         except UtfoldError as error:
             raise UtfoldError(f"{job.title} at clock slew {slew:g} s: "
                               f"{_named(error, session)}") from None
@@ -160,6 +163,16 @@ def constraint_table(job, slews, loads, session):
 def _named(error, session):
     text = str(error)
     return text if str(session.path) in text else f"{text} ({session.path})"
+
+
+def pushed_out(margin):
+    """A push-out margin made about linear in the offset near the failure point.
+
+    Near the point the delay grows about as 1 / (offset - t0), so 1 / (delay / reference - 1) is
+    about linear in the offset. It has no value where the delay is not longer than the reference.
+    """
+    excess = PUSH_OUT - margin
+    return 1 / excess - 1 / PUSH_OUT if excess > 0 else None
 
 
 def judged(at, delay, reference, kept, tail=False):
