@@ -7,7 +7,8 @@ architecture hunted failures in ordinary operation, in limits and mode
 changes, and in budgets (R1 to R9 and m1 to m7), and every serious finding
 was fixed in the plan. A second review, worked from a reading of the plan and
 the specification, sent five more cases (S1 to S5). A review of the plan
-change after the first cells sent T1 to T5. This guide gives each finding with
+change after the first cells sent T1 to T5, and a review of the repairs
+before the core cells sent U1 to U5. This guide gives each finding with
 the project's fix and the test, run or later part that covers it, so you can
 see why a rule is there and what will catch you if you break it.
 
@@ -36,6 +37,15 @@ key given here, and CI prints that list after every run.
        platform's own tap script
    * - the margin-bench part
      - the hold, sharing, leakage and leaky benches on every TSPC cell
+   * - the CI budget repair
+     - the thick-oxide model cut, one leaky run, cheaper searches, tests
+       after the build, and the characteriser split by job kind
+   * - the TSPC core repair
+     - the qn race within the sharing limit and a CLK slew limit
+   * - the two-dimensional constraint part
+     - 3 by 3 constraint tables and an own check of clock-low leakage
+   * - the clock-routing part
+     - the clock priced in routing
    * - the core-cell part
      - the TSPC latch, the set, scan-set and enable flops, the scan-enable
        flop uf_tspc_sedffr_1, and the enable in the block
@@ -733,6 +743,91 @@ The review also found that a 5 us tail after each constraint sample costs
 TSPC flop part therefore uses a time step of at most 20 ps around each edge
 and at most 10 ns in the tail, and ``tests/test_sequential.py`` checks the
 20 ps grid and the 10 ns step of the tail.
+
+Review of the repairs before the core cells
+-------------------------------------------
+
+This review took the plan as changed after the first flops were measured and
+ran schematic transients of uf_tspc_dffr_1 at tt and at sf (3.6 V, 100 C)
+with 10 fF on Q. The repairs are built in four parts before the core cells:
+the CI budget repair, the TSPC core repair, the two-dimensional constraint
+part and the clock-routing part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - Widening stage 2's pull-down to fix the qn race grows the clock pin
+       from 2.33 to 4.30 fF (XN3 and XN4 at 1.5 um) and still leaves a 21.0%
+       dip at tt, while XN3 alone deepens it to 36.8%. An output inverter
+       2.5 times as large gives 16.8% (tt) and 18.3% (sf) with the clock pin
+       unchanged.
+     - The fix is chosen by the clock-pin capacitance that it adds, then by
+       area, with loading qn first and widening the clocked XN4 last. The
+       clock rows are recorded again after it.
+     - The TSPC core repair part. Until it is built, the sharing rows of
+       both flops stand in the pending list as listed misses
+       (``utfold:spec:tspc_dffr_1_sharing*`` and
+       ``utfold:spec:tspc_sdffr_1_sharing*``), and the finding as
+       ``review:U1``.
+   * - U2
+     - With model loading and the tail removed, about 95% of a constraint
+       sample is its short transient, with 20 ps forced steps across every
+       window of the table and the clock-in preamble, so characterisation
+       still takes about 2,600 s on 2 cores.
+     - Forced small steps stand only around the sample's own edges, one
+       sample is profiled before the method changes, and budgets per cell
+       are set before the core cells.
+     - The CI budget repair. The profile of one setup sample and the search
+       are in :doc:`characterise`, and the 2-core run times, per flop
+       included, in :doc:`budget`. ``tests/test_sequential.py`` holds the
+       edge grid (``test_grid_follows_the_sample_edges``), the tail rule and
+       the 1% or 2 ps stop, and ``tests/test_liberty_change.py`` holds the
+       committed Liberty to the files made before the change.
+   * - U3
+     - A search that starts from whichever neighbouring point or corner
+       finished first depends on the number of workers and the load, and
+       two schedules can end up to 2 ps apart against the 0.5 ps that
+       [[rebuilt]] allows.
+     - Each table is one job whose points run in a fixed order, each
+       starting from the previous point of the same table.
+     - The CI budget repair. ``test_runs_on_either_pool_are_identical`` in
+       ``tests/test_sequential.py`` runs a setup and a hold table of
+       uf_tspc_dffr_1 on 1 worker and in the opposite order on 2 workers
+       and holds the results equal, and ``tests/test_characterise_runs.py``
+       holds the Liberty of uf_inv_1 byte-identical on 1 and 2 workers.
+       Every CI run rebuilds the library on the machine's cores and
+       signoff's rebuilt check compares it with the committed files, which
+       were made on 8 workers.
+   * - U4
+     - With the unit tests run before ``signoff run`` and no test allowed
+       to rerun a bench, the hand checks of the sharing and leakage figures
+       have no bench figure to compare, because signoff empties its output
+       folder at the start of every run.
+     - The hand-check tests run after ``signoff run`` in ``make test`` and
+       read its report, failing on a missing report or one older than the
+       build.
+     - The CI budget repair. ``make test`` builds, extracts and
+       characterises, runs the unit tests, runs ``signoff run``, and then
+       the tests marked ``after_signoff``: ``tests/test_hold_time_check.py``,
+       ``tests/test_sharing_check.py`` and ``tests/test_clock_bench.py``.
+       ``tests/test_signoff_report.py`` holds the report reader to fail on a
+       missing, stale or garbled report and on a missing figure.
+   * - U5
+     - A removal table one-dimensional in clock slew, with RESET_B released
+       at the clock's slew, ignores the slew of the block's reset net: at a
+       70 ps clock, a 250 ps release gave -26.56 ps and a 70 ps release
+       -14.17 ps.
+     - Setup, hold, recovery and removal tables are two-dimensional, 3 by 3
+       in clock slew and the constrained pin's slew.
+     - The two-dimensional constraint part. Until it is built, the finding
+       stands in the pending list as ``review:U5``, and the scan flop's
+       removal miss as ``utfold:arcs:uf_tspc_sdffr_1/*/removal/*``.
 
 Coverage in CI
 --------------
