@@ -15,9 +15,9 @@ module uf_tspc_dffr_1 (CLK, D, RESET_B, Q);
     (negedge RESET_B => (Q : 1'b0)) = 0.390;
     $setuphold(posedge CLK, posedge D, 0.067, 0.096);
     $setuphold(posedge CLK, negedge D, 0.410, -0.209);
-    $recrem(posedge RESET_B, posedge CLK, 0.054, 0.014);
+    $recrem(posedge RESET_B, posedge CLK, 0.054, 0.015);
     $width(posedge CLK, 0.185);
-    $width(negedge CLK, 0.160);
+    $width(negedge CLK, 0.159);
     $width(negedge RESET_B, 0.229);
   endspecify
 endmodule
