@@ -143,3 +143,42 @@ def test_flop_groups():
     assert not recovery.get_groups("fall_constraint")
     timing = find(cell, "pin", "Q").get_groups("timing")[0]
     assert str(timing["timing_type"]) == "clear" and not timing.get_groups("cell_rise")
+
+
+def clocked_flop(limit):
+    from utfold.liberty import Constraint, PinPower, Sequential
+
+    axis = None if limit is None else (SLEWS[0], limit)
+    sequential = Sequential("IQ", "D", "CLK", None, "CLK",
+                            [Constraint("D", "CLK", "setup_rising", [5e-11, 6e-11], [3e-10, 4e-10])],
+                            {("CLK", "high"): 1.9e-10},
+                            [PinPower("CLK", None, [4e-14, 4e-14], [5e-14, 5e-14]),
+                             PinPower("D", None, [1e-14, 1e-14], [2e-14, 2e-14])],
+                            axis, limit)
+    clock_q = Arc("CLK", "Q", "non_unate", None, table(3e-10), table(3e-10), table(1e-10),
+                  table(1e-10), table(1e-13), table(1e-13), "rising_edge")
+    return CellData("flop", "37.1184", {"CLK": (3.7e-15, 3.7e-15), "D": (2.7e-15, 2.7e-15)},
+                    {"Q": "IQ"}, [clock_q], [(None, 3e-11)], [], sequential)
+
+
+def test_clock_limit_gives_the_clock_tables_their_own_axis():
+    text = write_library(TT, SLEWS, LOADS, [clocked_flop(80e-12)], ["test library"])
+    cell = find(parse_liberty(text), "cell", "flop")
+    clock = find(cell, "pin", "CLK")
+    print(text[text.index("lu_table_template"):text.index("cell (")])
+    assert float(clock["max_transition"]) == pytest.approx(0.08)
+    assert "constraint_template_2_to_0p08" in text and 'index_1 ("0.02, 0.08")' in text
+    setup = find(cell, "pin", "D").get_groups("timing")[0]
+    assert str(setup.get_group("rise_constraint").args[0]) == "constraint_template_2_to_0p08"
+    assert str(clock.get_groups("internal_power")[0].get_group("rise_power").args[0]) == \
+        "pin_energy_template_2_to_0p08"
+    assert str(find(cell, "pin", "D").get_groups("internal_power")[0].get_group(
+        "rise_power").args[0]) == "pin_energy_template_2"
+    timing = find(cell, "pin", "Q").get_groups("timing")[0]
+    assert str(timing.get_group("cell_rise").args[0]) == "delay_template_2x2_to_0p08"
+
+
+def test_clock_axis_of_the_grid_adds_no_template():
+    plain = write_library(TT, SLEWS, LOADS, [clocked_flop(None)], ["test library"])
+    assert "max_transition : " not in plain.replace("default_max_transition", "")
+    assert "_to_" not in plain

@@ -668,3 +668,38 @@ def test_swapped_select_fails_on_the_cell(tmp_path):
         run_jobs([setup], SLEWS, LOADS, tmp_path / "run", 1)
     print(error.value)
     assert "does not take and keep its level" in str(error.value)
+
+
+# clock slew limit
+
+def limited(limit):
+    entry = read_library(ROOT / "cells" / "library.toml")["cell"][NAME]
+    return read_flop(NAME, {**entry, "max_transition": limit}, ("CLK", "D", "RESET_B"), ("Q",))
+
+
+@pytest.mark.parametrize("limit, axis", [
+    (1.2, (20e-12, 70e-12, 250e-12, 800e-12, 1.2e-9)),
+    (0.8, (20e-12, 70e-12, 250e-12, 800e-12)),
+    (0.7999, (20e-12, 70e-12, 250e-12, 0.7999e-9)),
+    (3.0, (20e-12, 70e-12, 250e-12, 800e-12, 2.5e-9, 3e-9)),
+])
+def test_clock_axis_stops_at_the_limit(limit, axis):
+    slews = limited({"CLK": limit}).clock_slews(runner.SLEWS)
+    print(f"limit {limit} ns: {slews}")
+    assert slews == pytest.approx(axis)
+
+
+def test_clock_axis_without_a_limit_is_the_grid():
+    assert limited({}).clock_slews(runner.SLEWS) == runner.SLEWS
+
+
+@pytest.mark.parametrize("limit, message", [
+    ({"D": 1.0}, "may name only the clock pin CLK"),
+    ({"CLK": 0}, "must be a positive number of ns"),
+    ({"CLK": "1ns"}, "must be a positive number of ns"),
+    ({"CLK": True}, "must be a positive number of ns"),
+    (1.0, "may name only the clock pin CLK"),
+])
+def test_bad_clock_limit_fails(limit, message):
+    with pytest.raises(UtfoldError, match=message):
+        limited(limit)

@@ -169,6 +169,8 @@ class Sequential:
     constraints: list
     pulse_widths: dict
     pin_power: list
+    clock_slews: tuple | None = None
+    clock_limit: float | None = None
 
 
 @dataclass
@@ -217,14 +219,47 @@ def operating_name(corner):
     return f"{corner.process}_{voltage}v_{corner.temp:g}c"
 
 
-def write_library(corner, slews, loads, cells, header, notes=()):
-    """The text of one corner's Liberty file; slews and loads in seconds and farads."""
-    vdd = number(corner.vdd)
-    size = f"{len(slews)}x{len(loads)}"
-    delay_template = f"delay_template_{size}"
-    energy_template = f"energy_template_{size}"
+def template_names(slews, loads, grid):
+    """Template names of a slew axis; an axis other than the grid's is named by its last slew."""
+    suffix = "" if tuple(slews) == tuple(grid) else \
+        "_to_" + number(max(slews), UNITS["time"]).replace(".", "p")
+    return {"delay": f"delay_template_{len(slews)}x{len(loads)}{suffix}",
+            "energy": f"energy_template_{len(slews)}x{len(loads)}{suffix}",
+            "constraint": f"constraint_template_{len(slews)}{suffix}",
+            "pin_energy": f"pin_energy_template_{len(slews)}{suffix}"}
+
+
+def _templates(slews, loads, names, sequential):
     index_1 = _row(slews, UNITS["time"])
     index_2 = _row(loads, UNITS["capacitance"])
+
+    # power tables take input_transition_time, which OpenSTA needs to report power
+    lines = []
+    for template, kind, slew in ((names["delay"], "lu_table_template", "input_net_transition"),
+                                 (names["energy"], "power_lut_template", "input_transition_time")):
+        lines += [f"  {kind} ({template}) {{",
+                  f"    variable_1 : {slew};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{index_1}");',
+                  f'    index_2 ("{index_2}");',
+                  "  }"]
+    if sequential:
+        for template, kind, variable in (
+                (names["constraint"], "lu_table_template", "related_pin_transition"),
+                (names["pin_energy"], "power_lut_template", "input_transition_time")):
+            lines += [f"  {kind} ({template}) {{",
+                      f"    variable_1 : {variable};",
+                      f'    index_1 ("{index_1}");',
+                      "  }"]
+    return lines
+
+
+def write_library(corner, slews, loads, cells, header, notes=()):
+    """The text of one corner's Liberty file; slews and loads in seconds and farads.
+
+    A flop whose clock has its own slew axis gets templates of that axis for its clock's tables.
+    """
+    vdd = number(corner.vdd)
     conditions = operating_name(corner)
     lines = [f"/* {line} */" for line in header]
     lines += [f"library (utfold_{corner.name}) {{"]
@@ -266,33 +301,23 @@ def write_library(corner, slews, loads, cells, header, notes=()):
         "  default_leakage_power_density : 0;",
         f"  default_max_transition : {number(max(slews), UNITS['time'])};",
     ]
-    # power tables take input_transition_time, which OpenSTA needs to report power
-    for template, kind, slew in ((delay_template, "lu_table_template", "input_net_transition"),
-                                 (energy_template, "power_lut_template", "input_transition_time")):
-        lines += [f"  {kind} ({template}) {{",
-                  f"    variable_1 : {slew};",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f'    index_1 ("{index_1}");',
-                  f'    index_2 ("{index_2}");',
-                  "  }"]
-    templates = {"delay": delay_template, "energy": energy_template}
-    if any(cell.sequential for cell in cells):
-        templates["constraint"] = f"constraint_template_{len(slews)}"
-        templates["pin_energy"] = f"pin_energy_template_{len(slews)}"
-        for template, kind, variable in (
-                (templates["constraint"], "lu_table_template", "related_pin_transition"),
-                (templates["pin_energy"], "power_lut_template", "input_transition_time")):
-            lines += [f"  {kind} ({template}) {{",
-                      f"    variable_1 : {variable};",
-                      f'    index_1 ("{index_1}");',
-                      "  }"]
+    templates = template_names(slews, loads, slews)
+    lines += _templates(slews, loads, templates, any(cell.sequential for cell in cells))
+    axes = {tuple(slews)}
     for cell in cells:
-        lines += _cell(cell, loads, templates)
+        axis = cell.sequential and cell.sequential.clock_slews
+        if axis and tuple(axis) not in axes:
+            axes.add(tuple(axis))
+            lines += _templates(axis, loads, template_names(axis, loads, slews), True)
+    for cell in cells:
+        axis = cell.sequential and cell.sequential.clock_slews
+        clocked = template_names(axis, loads, slews) if axis else templates
+        lines += _cell(cell, loads, templates, clocked)
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def _input_pin(cell, pin, rise, fall, templates):
+def _input_pin(cell, pin, rise, fall, templates, clocked):
     sequential = cell.sequential
     lines = [f"    pin ({pin}) {{",
              "      direction : input;",
@@ -300,6 +325,9 @@ def _input_pin(cell, pin, rise, fall, templates):
              "      related_ground_pin : VGND;"]
     if sequential and pin == sequential.clock:
         lines.append("      clock : true;")
+        if sequential.clock_limit:
+            lines.append(f"      max_transition : "
+                         f"{number(sequential.clock_limit, UNITS['time'])};")
     lines += [f"      capacitance : {number(max(rise, fall), UNITS['capacitance'])};",
               f"      rise_capacitance : {number(rise, UNITS['capacitance'])};",
               f"      fall_capacitance : {number(fall, UNITS['capacitance'])};"]
@@ -320,7 +348,7 @@ def _input_pin(cell, pin, rise, fall, templates):
         for kind, values in (("rise_constraint", constraint.rise),
                              ("fall_constraint", constraint.fall)):
             if values is not None:
-                lines += _table(kind, templates["constraint"], [values], UNITS["time"], 8)
+                lines += _table(kind, clocked["constraint"], [values], UNITS["time"], 8)
         lines.append("      }")
     for power in sequential.pin_power:
         if power.pin != pin:
@@ -328,14 +356,14 @@ def _input_pin(cell, pin, rise, fall, templates):
         lines.append("      internal_power () {")
         if power.when:
             lines.append(f'        when : "{power.when}";')
-        lines += _table("rise_power", templates["pin_energy"], [power.rise], UNITS["energy"], 8)
-        lines += _table("fall_power", templates["pin_energy"], [power.fall], UNITS["energy"], 8)
+        chosen = clocked if pin == sequential.clock else templates
+        lines += _table("rise_power", chosen["pin_energy"], [power.rise], UNITS["energy"], 8)
+        lines += _table("fall_power", chosen["pin_energy"], [power.fall], UNITS["energy"], 8)
         lines.append("      }")
     return lines + ["    }"]
 
 
-def _cell(cell, loads, templates):
-    delay_template, energy_template = templates["delay"], templates["energy"]
+def _cell(cell, loads, templates, clocked):
     lines = [f"  cell ({cell.name}) {{"]
     for note in cell.notes:
         lines.append(f"    /* {note} */")
@@ -359,7 +387,7 @@ def _cell(cell, loads, templates):
             lines.append(f'      clear : "{sequential.clear}";')
         lines.append("    }")
     for pin, (rise, fall) in cell.inputs.items():
-        lines += _input_pin(cell, pin, rise, fall, templates)
+        lines += _input_pin(cell, pin, rise, fall, templates, clocked)
     for pin, function in cell.outputs.items():
         arcs = [arc for arc in cell.arcs if arc.output == pin]
         lines += [f"    pin ({pin}) {{",
@@ -370,6 +398,7 @@ def _cell(cell, loads, templates):
         if arcs:
             lines.append(f"      max_capacitance : {number(max(loads), UNITS['capacitance'])};")
         for arc in arcs:
+            chosen = clocked if sequential and arc.related == sequential.clock else templates
             lines += ["      timing () {",
                       f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};",
@@ -378,16 +407,17 @@ def _cell(cell, loads, templates):
                 lines.append(f'        when : "{arc.when}";')
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if getattr(arc, kind) is not None:
-                    lines += _table(kind, delay_template, getattr(arc, kind), UNITS["time"], 8)
+                    lines += _table(kind, chosen["delay"], getattr(arc, kind), UNITS["time"], 8)
             lines.append("      }")
         for arc in arcs:
+            chosen = clocked if sequential and arc.related == sequential.clock else templates
             lines += ["      internal_power () {",
                       f'        related_pin : "{arc.related}";']
             if arc.when:
                 lines.append(f'        when : "{arc.when}";')
             for kind, values in (("rise_power", arc.rise_energy), ("fall_power", arc.fall_energy)):
                 if values is not None:
-                    lines += _table(kind, energy_template, values, UNITS["energy"], 8)
+                    lines += _table(kind, chosen["energy"], values, UNITS["energy"], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -52,7 +52,8 @@ def flop_cell(target, corner, results, slews, loads):
     power = [PinPower(pin, when, rises, falls) for pin, when, rises, falls in static["power"]]
     sequential = Sequential(flop.state, liberty_function(flop.next_state), flop.clock,
                             f"!{flop.clear}" if flop.clear and flop.clear_level == 0 else flop.clear,
-                            flop.clock, constraints, widths, power)
+                            flop.clock, constraints, widths, power, flop.clock_slews(slews),
+                            flop.clock_limit)
     notes = [f"Every run first clocks in a level. A TSPC cell has no DC state, so each leakage "
              f"state is the power of every source averaged over the last {LEAK_WINDOW * 1e9:g} ns "
              f"of a {LEAK_SETTLE * 1e6:g} us transient after the last edge.",

@@ -74,6 +74,10 @@ def flop_static(job, slews, loads, session):
     flop, vdd = job.cell.flop, job.corner.vdd
     prime = _static_ramp(slews)
     middle = slews[len(slews) // 2]
+
+    # the clock pin's charge is taken at the grid's middle slew, or the nearest below the limit
+    clocking = flop.clock_slews(slews)
+    clock_middle = min(clocking, key=lambda slew: abs(slew - middle))
     load = min(loads)
     released = {flop.clear: flop.released} if flop.clear else {}
     result = {"power": [], "capacitance": {}, "leakage": []}
@@ -83,7 +87,7 @@ def flop_static(job, slews, loads, session):
     for data in states(list(flop.data)):
         stored = flop.captures(data)
         rises, falls = [], []
-        for slew in slews:
+        for slew in clocking:
             ramp = _full(slew)
             levels = {flop.clock: 0, **data, **released}
             stimulus = Stimulus(vdd, levels)
@@ -97,7 +101,7 @@ def flop_static(job, slews, loads, session):
                                             stored)
             rises.append(energies[0])
             falls.append(energies[1])
-            if slew == middle:
+            if slew == clock_middle:
                 clock_charges.append(charges)
         result["power"].append((flop.clock, condition(data), rises, falls))
 

@@ -128,7 +128,7 @@ def constraint_table(job, slews, loads, session):
     flop_frame = frame(slews, loads, OFFSET_RANGE)
     table, counts, tails = [], [], []
     start, step = FIRST_GUESS[job.kind], FIRST_STEP
-    for slew in slews:
+    for slew in job.cell.flop.clock_slews(slews):
         ramp = _full(slew)
         straighten = None
         if job.kind == "removal":
@@ -193,7 +193,7 @@ def clock_q_table(job, slews, loads, session):
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
              "fall_energy")
     tables = {name: [] for name in names}
-    for slew in slews:
+    for slew in flop.clock_slews(slews):
         rows = {name: [] for name in names}
         ramp = _full(slew)
         for load in loads:

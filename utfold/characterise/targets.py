@@ -40,6 +40,14 @@ class Flop:
     next_state: tuple
     clear: str | None = None
     clear_level: int = 0
+    clock_limit: float | None = None
+
+    def clock_slews(self, slews):
+        """The clock slews of the grid below the clock's limit, and the limit itself."""
+        if self.clock_limit is None:
+            return tuple(slews)
+        return tuple(slew for slew in slews if slew < self.clock_limit * (1 - 1e-9)) + \
+            (self.clock_limit,)
 
     @property
     def released(self):
@@ -244,7 +252,7 @@ def read_flop(name, entry, inputs, outputs):
     if others:
         raise UtfoldError(f"{name}: input {' '.join(sorted(others))} is neither clock, data "
                           f"nor clear")
-    flop = Flop(clock, data, ff["state"], next_state, clear, level)
+    flop = Flop(clock, data, ff["state"], next_state, clear, level, read_limit(name, entry, clock))
 
     # every data pin must move the state, and one must store either level on its own
     for pin in data:
@@ -254,6 +262,20 @@ def read_flop(name, entry, inputs, outputs):
         raise UtfoldError(f"{name}: next_state '{ff['next_state']}' has no data pin that moves "
                           f"it in one sense only, so no pin stores a chosen level")
     return flop
+
+
+def read_limit(name, entry, clock):
+    """The clock pin's max_transition in library.toml, in ns there and in seconds here."""
+    limits = entry.get("max_transition", {})
+    if not isinstance(limits, dict) or set(limits) - {clock}:
+        raise UtfoldError(f"{name}: max_transition may name only the clock pin {clock}")
+    if clock not in limits:
+        return None
+    value = limits[clock]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise UtfoldError(f"{name}: max_transition of {clock} must be a positive number of ns, "
+                          f"not {value!r}")
+    return value * 1e-9
 
 
 def read_next_state(name, ff, inputs, clock):
