@@ -19,11 +19,11 @@ home=$(mktemp -d /tmp/utfold_home.XXXXXX)
 log="$work/ci.log"
 echo "budget: commit $commit in $work, processors $cpus, log $log"
 
-# run CI with an empty HOME and a clean environment
+# run CI as CI does, in the machine's environment with an empty HOME
 start=$(date +%s)
 status=0
-env -i HOME="$home" PATH="$PATH" PDK_ROOT="${PDK_ROOT:-}" CI=true TMPDIR=/tmp \
-    taskset -c "$cpus" bash "$work/main/.ci/run" > "$log" 2>&1 || status=$?
+env HOME="$home" CI=true TMPDIR=/tmp taskset -c "$cpus" bash "$work/main/.ci/run" < /dev/null \
+    > "$log" 2>&1 || status=$?
 echo "budget: .ci/run ended with status $status after $(( $(date +%s) - start )) s"
 
 # print the part times that the run reports
