@@ -1,14 +1,8 @@
 uf_buf_1 and uf_buf_4 first stages
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* set supply and temperature from the corner
-* The kit's ss section is recognised by its positive nfet threshold shift, so
-* the corner name on the .lib line is the only switch.
-.param slow = {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 > 0.01 ? 1 : 0}
-.param supply = {slow ? 3.0 : 3.3}
-.csparam slow = {slow}
+* take the supply from the corner
+.param supply = {vdd}
 .csparam supply = {supply}
-.csparam temperature = {slow ? 100 : 25}
 
 * size the stages
 * The output stages are uf_inv_1 and uf_inv_4. wp_first_1 is the first-stage
@@ -89,10 +83,9 @@ Xbuf4_load4 y4 y4_load4 vpwr 0 uf_inv_4
 
 .control
 
-* run on one thread at the corner temperature
+* run on one thread
 set num_threads=1
 option noinit
-option temp = $&temperature
 
 * keep results in the const plot
 * Vectors made before the first analysis belong to the const plot, so they
@@ -114,9 +107,9 @@ let best_skew_1 = 1e6
 let best_skew_4 = 1e6
 
 * report the corner and widths
-echo corner_slow = $&slow
+echo corner = $corner
 echo supply_v = $&supply
-echo temperature_c = $&temperature
+echo temperature_c = $temp
 echo buf1_wp_first_um = $&width_p_first_1
 echo buf4_wn_first_um = $&width_n_first_4
 
@@ -149,7 +142,8 @@ echo buf4_first_tplh_ps = $&first_rise
 * step the first stages at the typical corner only
 * uf_buf_1 tries its first-stage pfet from 0.42 to 1.50 um by 0.02, and
 * uf_buf_4 its first-stage nfet from 0.42 to 0.75 um by 0.01.
-if slow < 0.5
+strcmp not_tt $corner tt
+if $not_tt = 0
   let step = 0
   while step < 55
     let width_try = 0.42 + 0.02*step
@@ -159,9 +153,6 @@ if slow < 0.5
       alterparam wn_first_4 = $&width_four
     end
     reset
-
-    * A reset reloads the deck options, so the temperature is set again.
-    option temp = $&temperature
     tran 1p 10n
     meas tran tplh_1 trig v(a) val=$&half rise=1 targ v(y1) val=$&half rise=1
     meas tran tphl_1 trig v(a) val=$&half fall=1 targ v(y1) val=$&half fall=1

@@ -1,14 +1,8 @@
 uf_inv_2 and uf_inv_4 folded drive
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* set supply and temperature from the corner
-* The kit's ss section is recognised by its positive nfet threshold shift, so
-* the corner name on the .lib line is the only switch.
-.param slow = {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 > 0.01 ? 1 : 0}
-.param supply = {slow ? 3.0 : 3.3}
-.csparam slow = {slow}
+* take the supply from the corner
+.param supply = {vdd}
 .csparam supply = {supply}
-.csparam temperature = {slow ? 100 : 25}
 
 * size the fingers
 * Every pfet finger fills the P band. wn_2 and wn_4 are the nfet fingers of
@@ -87,10 +81,9 @@ Cload4 c4 0 20f
 
 .control
 
-* run on one thread at the corner temperature
+* run on one thread
 set num_threads=1
 option noinit
-option temp = $&temperature
 
 * keep results in the const plot
 * Vectors made before the first analysis belong to the const plot, so they
@@ -118,9 +111,9 @@ let best_skew_2 = 1e6
 let best_skew_4 = 1e6
 
 * report the corner and widths
-echo corner_slow = $&slow
+echo corner = $corner
 echo supply_v = $&supply
-echo temperature_c = $&temperature
+echo temperature_c = $temp
 echo inv2_wn_finger_um = $&width_n_2
 echo inv4_wn_finger_um = $&width_n_4
 
@@ -207,16 +200,14 @@ echo inv4_drive_rise_x = $&ratio
 * step the nfet fingers at the typical corner only
 * The pfet fingers stay full, and every nfet finger width from 0.42 to
 * 0.75 um is tried against them on the 0.01 um grid.
-if slow < 0.5
+strcmp not_tt $corner tt
+if $not_tt = 0
   let step = 0
   while step < 34
     let wn_try = 0.42 + 0.01*step
     alterparam wn_2 = $&wn_try
     alterparam wn_4 = $&wn_try
     reset
-
-    * A reset reloads the deck options, so the temperature is set again.
-    option temp = $&temperature
     tran 1p 10n
     meas tran tphl_2 trig v(a) val=$&half rise=1 targ v(y2) val=$&half fall=1
     meas tran tplh_2 trig v(a) val=$&half fall=1 targ v(y2) val=$&half rise=1

@@ -1,14 +1,12 @@
 uf_inv_1 fanout-of-four delay on the extracted netlist
 * A second simulation of the delays that inv_ratio.sp reports, on the netlist
-* that signoff extract writes. Run it from the repository root after
-* make extract, at tt only.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/extracted/uf_inv_1.spice
-.temp 25
+* that signoff extract writes. Run it at tt after make extract.
+.include ../../build/extracted/uf_inv_1.spice
+.csparam vdd = {vdd}
 
 * supply and a 100 ps 20-80 input ramp
-Vpwr vpwr 0 3.3
-Vin a 0 pulse(0 3.3 0.5n 166.7p 166.7p 2.5n 6n)
+Vpwr vpwr 0 {vdd}
+Vin a 0 pulse(0 {vdd} 0.5n 166.7p 166.7p 2.5n 6n)
 
 * driver and its four loads
 Xdut a 0 0 vpwr vpwr y uf_inv_1
@@ -19,9 +17,11 @@ Xload4 y 0 0 vpwr vpwr out4 uf_inv_1
 
 .control
 set num_threads=1
+echo corner = $corner
+let half = vdd/2
 tran 1p 6n
-meas tran tphl trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1
-meas tran tplh trig v(a) val=1.65 fall=1 targ v(y) val=1.65 rise=1
+meas tran tphl trig v(a) val=$&half rise=1 targ v(y) val=$&half fall=1
+meas tran tplh trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=1
 let fall_ps = tphl * 1e12
 let rise_ps = tplh * 1e12
 echo "inv_extracted_tphl_ps = $&fall_ps"

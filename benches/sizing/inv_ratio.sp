@@ -1,14 +1,8 @@
 uf_inv_1 pfet to nfet width ratio
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* set supply and temperature from the corner
-* The kit's ss section is recognised by its positive nfet threshold shift, so
-* the corner name on the .lib line is the only switch.
-.param slow = {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 > 0.01 ? 1 : 0}
-.param supply = {slow ? 3.0 : 3.3}
-.csparam slow = {slow}
+* take the supply from the corner
+.param supply = {vdd}
 .csparam supply = {supply}
-.csparam temperature = {slow ? 100 : 25}
 
 * size the devices
 * Each source and drain runs 0.305 um from the gate edge to the diffusion end,
@@ -39,10 +33,9 @@ Xload4 y load4 vpwr 0 uf_inv_1
 
 .control
 
-* run on one thread at the corner temperature
+* run on one thread
 set num_threads=1
 option noinit
-option temp = $&temperature
 
 * keep results in the const plot
 * Vectors made before the first analysis belong to the const plot, so they
@@ -71,9 +64,9 @@ let best_rise = 0
 let best_skew = 1
 
 * report the corner and widths
-echo corner_slow = $&slow
+echo corner = $corner
 echo supply_v = $&supply
-echo temperature_c = $&temperature
+echo temperature_c = $temp
 echo inv_wn_um = $&width_n
 echo inv_wp_um = $&width_p
 
@@ -96,7 +89,8 @@ echo inv_skew_ps = $&skew
 destroy all
 
 * sweep and pick at the typical corner only
-if slow < 0.5
+strcmp not_tt $corner tt
+if $not_tt = 0
 
   * sweep nfet 0.42 to 1.00 um by 0.02 against pfet 0.42 to 1.50 um by 0.06
   let row = 0
@@ -108,9 +102,6 @@ if slow < 0.5
       alterparam wn = $&wn_try
       alterparam wp = $&wp_try
       reset
-
-      * A reset reloads the deck options, so the temperature is set again.
-      option temp = $&temperature
       tran 1p 6n
       meas tran tphl trig v(a) val=$&half rise=1 targ v(y) val=$&half fall=1
       meas tran tplh trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=1
@@ -138,7 +129,6 @@ if slow < 0.5
   alterparam wn = 1.00
   alterparam wp = 1.50
   reset
-  option temp = $&temperature
   tran 1p 6n
   meas tran tphl trig v(a) val=$&half rise=1 targ v(y) val=$&half fall=1
   meas tran tplh trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=1
@@ -168,7 +158,6 @@ if slow < 0.5
     alterparam wn = $&wn_try
     alterparam wp = $&wp_try
     reset
-    option temp = $&temperature
     tran 1p 6n
     meas tran tphl trig v(a) val=$&half rise=1 targ v(y) val=$&half fall=1
     meas tran tplh trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=1

@@ -1,14 +1,8 @@
 uf_tie_1 output strength and cold start
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* set supply and temperature from the corner
-* The kit's ss section is recognised by its positive nfet threshold shift, so
-* the corner name on the .lib line is the only switch.
-.param slow = {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 > 0.01 ? 1 : 0}
-.param supply = {slow ? 3.0 : 3.3}
-.csparam slow = {slow}
+* take the supply from the corner
+.param supply = {vdd}
 .csparam supply = {supply}
-.csparam temperature = {slow ? 100 : 25}
 
 * size the devices
 * Each source and drain runs 0.305 um from the gate edge to the diffusion end,
@@ -38,10 +32,9 @@ Xtie hi lo vpwr 0 uf_tie_1
 
 .control
 
-* run on one thread at the corner temperature
+* run on one thread
 set num_threads=1
 option noinit
-option temp = $&temperature
 
 * keep results in the const plot
 * Vectors made before the first analysis belong to the const plot, so they
@@ -66,9 +59,9 @@ let wn_list[0] = width_n
 let wp_list[0] = width_p
 
 * report the corner and widths
-echo corner_slow = $&slow
+echo corner = $corner
 echo supply_v = $&supply
-echo temperature_c = $&temperature
+echo temperature_c = $temp
 echo tie_wn_um = $&width_n
 echo tie_wp_um = $&width_p
 
@@ -79,9 +72,6 @@ while pair < length(wn_list)
   alterparam wn = $&wn_try
   alterparam wp = $&wp_try
   reset
-
-  * A reset reloads the deck options, so the temperature is set again.
-  option temp = $&temperature
 
   * measure the small-signal output resistance at 1 kHz
   alter ihi acmag = 1

@@ -1,14 +1,8 @@
 uf_xor2_1 pass-device and inverter widths
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* set supply and temperature from the corner
-* The kit's ss section is recognised by its positive nfet threshold shift, so
-* the corner name on the .lib line is the only switch.
-.param slow = {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 > 0.01 ? 1 : 0}
-.param supply = {slow ? 3.0 : 3.3}
-.csparam slow = {slow}
+* take the supply from the corner
+.param supply = {vdd}
 .csparam supply = {supply}
-.csparam temperature = {slow ? 100 : 25}
 
 * size the devices
 * wn_pass and wp_pass size the pass nfets and the series pfets of the XNOR
@@ -88,10 +82,9 @@ Xref_load ref_y vpwr 0 d_pin
 
 .control
 
-* run on one thread at the corner temperature
+* run on one thread
 set num_threads=1
 option noinit
-option temp = $&temperature
 
 * keep results in the const plot
 * Vectors made before the first analysis belong to the const plot, so they
@@ -138,16 +131,17 @@ let per_wp_pass = length(wn_list)*length(wp_list)
 let per_wn = length(wp_list)
 
 * report the corner and widths
-echo corner_slow = $&slow
+echo corner = $corner
 echo supply_v = $&supply
-echo temperature_c = $&temperature
+echo temperature_c = $temp
 echo xor_wn_pass_um = $&width_n_pass
 echo xor_wp_pass_um = $&width_p_pass
 echo xor_wn_um = $&width_n
 echo xor_wp_um = $&width_p
 
 * measure the deck's own widths, then sweep at the typical corner only
-if slow < 0.5
+strcmp not_tt $corner tt
+if $not_tt = 0
   let last = length(wn_pass_list)*per_wn_pass
 end
 while point < last
@@ -161,9 +155,6 @@ while point < last
     alterparam wn = $&wn_try
     alterparam wp = $&wp_try
     reset
-
-    * A reset reloads the deck options, so the temperature is set again.
-    option temp = $&temperature
   end
 
   * simulate the eight edges
@@ -273,7 +264,7 @@ while point < last
 end
 
 * report the pick
-if slow < 0.5
+if $not_tt = 0
   echo pick_xor_wn_pass_um = $&best_wn_pass
   echo pick_xor_wp_pass_um = $&best_wp_pass
   echo pick_xor_wn_um = $&best_wn

@@ -1,8 +1,7 @@
-uf_tspc_dffr_1 setup and hold by a data-edge sweep, tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+uf_tspc_dffr_1 setup and hold by a data-edge sweep
 .include tspc_dffr_cell.sp
-.temp 25
-.param vdd = 3.3 td = -2n
+.param td = -2n
+.csparam vdd = {vdd}
 
 * clock in a level at 10 ns, capture at 30 ns, then hold the clock high for 5 us
 * The long high phase checks that Q keeps the captured level to the end of
@@ -28,8 +27,8 @@ Chr q_hr 0 10f
 
 .control
 set num_threads=1
-echo corner = tt
-let half = 3.3/2
+echo corner = $corner
+let half = vdd/2
 let edge = 30.05e-9
 
 * reference delays come from the two far points, which run first

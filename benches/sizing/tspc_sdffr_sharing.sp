@@ -1,8 +1,6 @@
-uf_tspc_sdffr_1 droop of the dynamic nodes, ss
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+uf_tspc_sdffr_1 droop of the dynamic nodes
 .include tspc_sdffr_cell.sp
-.temp 100
-.param vdd = 3
+.csparam vdd = {vdd}
 
 * two clocks at 50 MHz, rising at 10 ns and every 20 ns after
 * The fast clock has 0.1 ns edges, and the slow one 1 ns edges with 50% points 0.45 ns later.
@@ -63,11 +61,11 @@ Cse_fall_slow q_se_fall_slow 0 10f
 
 .control
 set num_threads=1
-echo corner = ss
-echo supply_v = 3
-echo temperature_c = 100
+echo corner = $corner
+echo supply_v = $&vdd
+echo temperature_c = $temp
 tran 5p 70n 0 20p
-let vdd_v = 3
+let vdd_v = vdd
 
 * judge the high phase from 50 ns, after a capture at 50 ns
 * fast clock edges

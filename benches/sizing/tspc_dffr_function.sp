@@ -1,8 +1,6 @@
-uf_tspc_dffr_1 capture, reset and clock-to-Q, ss
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+uf_tspc_dffr_1 capture, reset and clock-to-Q
 .include tspc_dffr_cell.sp
-.temp 100
-.param vdd = 3.0
+.csparam vdd = {vdd}
 
 * clock at 50 MHz, rising at 10 ns and every 20 ns after
 * The first edge clocks in a known level, because the cell has no DC state.
@@ -23,12 +21,12 @@ Cload q 0 10f
 
 .control
 set num_threads=1
-echo corner = ss
-echo supply_v = 3.0
-echo temperature_c = 100
+echo corner = $corner
+echo supply_v = $&vdd
+echo temperature_c = $temp
 tran 5p 220n 0 0.5n
-let half = 3.0/2
-let low_limit = 0.1*3.0
+let half = vdd/2
+let low_limit = 0.1*vdd
 
 * check Q at the end of each interval
 compose sample_ns values 19 29 49 59 89 93 96 109 119 125 129 139 149 159 179 189 199 219

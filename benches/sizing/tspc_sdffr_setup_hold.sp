@@ -1,8 +1,7 @@
-uf_tspc_sdffr_1 setup and hold of D, SI and SE by an edge sweep, ss
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+uf_tspc_sdffr_1 setup and hold of D, SI and SE by an edge sweep
 .include tspc_sdffr_cell.sp
-.temp 100
-.param vdd = 3 td = -2n
+.param td = -2n
+.csparam vdd = {vdd}
 
 * clock in a level at 10 ns, capture at 30 ns, then hold the clock high for 5 us
 * The long high phase checks that Q keeps the captured level to the end of
@@ -56,10 +55,10 @@ Cse_d1_hf q_se_d1_hf 0 10f
 
 .control
 set num_threads=1
-echo corner = ss
-echo supply_v = 3
-echo temperature_c = 100
-let half = 3/2
+echo corner = $corner
+echo supply_v = $&vdd
+echo temperature_c = $temp
+let half = vdd/2
 let edge = 30.05e-9
 
 * reference delays come from the two far points, which run first

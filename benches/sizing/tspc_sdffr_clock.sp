@@ -1,8 +1,6 @@
-uf_tspc_sdffr_1 clock-pin charge and energy per cycle, ss
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+uf_tspc_sdffr_1 clock-pin charge and energy per cycle
 .include tspc_sdffr_cell.sp
-.temp 100
-.param vdd = 3
+.csparam vdd = {vdd}
 
 * copies with D held at 0, held at 1 and toggling (SE low), SI held and
 * toggling (SE high), and SE toggling with D at 0 and SI at 1
@@ -40,9 +38,9 @@ Ccheck clkc 0 2f
 
 .control
 set num_threads=1
-echo corner = ss
-echo supply_v = 3
-echo temperature_c = 100
+echo corner = $corner
+echo supply_v = $&vdd
+echo temperature_c = $temp
 * Keep the step at 10 ps or less everywhere, as in the uf_tspc_dffr_1 deck,
 * because larger steps let the trapezoidal rule ring in a source current.
 tran 1p 150n 0 10p
@@ -56,16 +54,16 @@ foreach case d0 d1 dt s0 s1 st set
   meas tran energy_pwr integ power_pwr from=109.9n to=149.9n
   meas tran energy_clk integ power_clk from=109.9n to=149.9n
   let charge_fc = -(charge_rise_a + charge_rise_b)/2*1e15
-  let cap_ff = charge_fc/3
+  let cap_ff = charge_fc/vdd
   let internal_pj = (energy_pwr + energy_clk)/2*1e12
-  let pin_pj = cap_ff*1e-15*3*3*1e12
+  let pin_pj = cap_ff*1e-15*vdd*vdd*1e12
   let total_pj = internal_pj + pin_pj
   echo data = $case clk_charge_fc = $&charge_fc clk_cap_ff = $&cap_ff energy_internal_pj = $&internal_pj energy_pin_pj = $&pin_pj energy_total_pj = $&total_pj
 end
 
 * check the measurement on the capacitor
 meas tran charge_check integ i(vclkc) from=109.9n to=119.9n
-let check_ff = -charge_check/3*1e15
+let check_ff = -charge_check/vdd*1e15
 echo clk_cap_check_2ff_ff = $&check_ff
 .endc
 .end

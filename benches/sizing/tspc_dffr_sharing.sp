@@ -1,8 +1,6 @@
-uf_tspc_dffr_1 droop of the dynamic nodes, tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+uf_tspc_dffr_1 droop of the dynamic nodes
 .include tspc_dffr_cell.sp
-.temp 25
-.param vdd = 3.3
+.csparam vdd = {vdd}
 
 * two clocks at 50 MHz, rising at 10 ns and every 20 ns after
 * The fast clock has 0.1 ns edges, and the slow one 1 ns edges with 50% points 0.45 ns later.
@@ -37,7 +35,7 @@ Cq8 q_move_slow 0 10f
 
 .control
 set num_threads=1
-echo corner = tt
+echo corner = $corner
 tran 5p 70n 0 20p
 
 * judge the high phase from 50 ns, which follows a capture of 0 at 30 ns
@@ -51,12 +49,12 @@ meas tran qn_min min v(xhold0_fast.qn) from=50n to=60n
 meas tran q_bump max v(q_hold0_fast) from=50n to=60n
 meas tran qn_low_max max v(xhold1_fast.qn) from=60n to=70n
 compose y_levels values $&y_hold1 $&y_toggle $&y_move
-let y_droop_pct = (3.3 - vecmin(y_levels))/3.3*100
-let x_rise_pct = x_low_max/3.3*100
-let x_droop_pct = (3.3 - x_high_min)/3.3*100
-let qn_dip_pct = (3.3 - qn_min)/3.3*100
+let y_droop_pct = (vdd - vecmin(y_levels))/vdd*100
+let x_rise_pct = x_low_max/vdd*100
+let x_droop_pct = (vdd - x_high_min)/vdd*100
+let qn_dip_pct = (vdd - qn_min)/vdd*100
 let q_bump_mv = q_bump*1000
-let qn_low_rise_pct = qn_low_max/3.3*100
+let qn_low_rise_pct = qn_low_max/vdd*100
 echo clock_edge = fast y_droop_pct = $&y_droop_pct y_hold1_v = $&y_hold1 y_toggle_v = $&y_toggle y_move_v = $&y_move
 echo clock_edge = fast x_droop_pct = $&x_droop_pct x_rise_pct = $&x_rise_pct qn_dip_pct = $&qn_dip_pct q_bump_mv = $&q_bump_mv qn_low_rise_pct = $&qn_low_rise_pct
 
@@ -70,12 +68,12 @@ meas tran qn_min min v(xhold0_slow.qn) from=50n to=60n
 meas tran q_bump max v(q_hold0_slow) from=50n to=60n
 meas tran qn_low_max max v(xhold1_slow.qn) from=60n to=70n
 compose y_levels values $&y_hold1 $&y_toggle $&y_move
-let y_droop_pct = (3.3 - vecmin(y_levels))/3.3*100
-let x_rise_pct = x_low_max/3.3*100
-let x_droop_pct = (3.3 - x_high_min)/3.3*100
-let qn_dip_pct = (3.3 - qn_min)/3.3*100
+let y_droop_pct = (vdd - vecmin(y_levels))/vdd*100
+let x_rise_pct = x_low_max/vdd*100
+let x_droop_pct = (vdd - x_high_min)/vdd*100
+let qn_dip_pct = (vdd - qn_min)/vdd*100
 let q_bump_mv = q_bump*1000
-let qn_low_rise_pct = qn_low_max/3.3*100
+let qn_low_rise_pct = qn_low_max/vdd*100
 echo clock_edge = slow y_droop_pct = $&y_droop_pct y_hold1_v = $&y_hold1 y_toggle_v = $&y_toggle y_move_v = $&y_move
 echo clock_edge = slow x_droop_pct = $&x_droop_pct x_rise_pct = $&x_rise_pct qn_dip_pct = $&qn_dip_pct q_bump_mv = $&q_bump_mv qn_low_rise_pct = $&qn_low_rise_pct
 .endc

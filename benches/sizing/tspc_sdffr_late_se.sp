@@ -1,9 +1,7 @@
-uf_tspc_sdffr_1 late fall of SE against the rejected candidates, tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+uf_tspc_sdffr_1 late fall of SE against the rejected candidates
 .include tspc_sdffr_cell.sp
 .include tspc_sdffr_candidates_cell.sp
-.temp 25
-.param vdd = 3.3
+.csparam vdd = {vdd}
 
 * clock in 0 from D at 10 ns, capture 1 from SI at 30 ns, then hold the clock high for 5 us
 * The first capture leaves X high with SE low, which charges the stack node
@@ -38,11 +36,11 @@ Ctgate_c q_tgate_c 0 10f
 
 .control
 set num_threads=1
-echo corner = tt
-echo supply_v = 3.3
-echo temperature_c = 25
+echo corner = $corner
+echo supply_v = $&vdd
+echo temperature_c = $temp
 tran 10p 5.04u 0 2n
-let half = 3.3/2
+let half = vdd/2
 let errors = 0
 
 * check X and Q of each copy over the 5 us high phase

@@ -1,9 +1,8 @@
-uf_tspc_sdffr_1 mux candidates, clock cost and timing, tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+uf_tspc_sdffr_1 mux candidates, clock cost and timing
 .include tspc_sdffr_cell.sp
 .include tspc_sdffr_candidates_cell.sp
-.temp 25
-.param vdd = 3.3 td = -2n
+.param td = -2n
+.csparam vdd = {vdd}
 
 * clock cost: data held at 0, held at 1 and toggling, scan disabled
 * Each copy has its own clock and supply source. Clock at 50 MHz with 0.1 ns edges.
@@ -99,12 +98,12 @@ Cgate_si_hr q_gate_si_hr 0 10f
 
 .control
 set num_threads=1
-echo corner = tt
-echo supply_v = 3.3
-echo temperature_c = 25
+echo corner = $corner
+echo supply_v = $&vdd
+echo temperature_c = $temp
 
 * keep the sweep's results in the const plot, made before the first analysis
-let half = 3.3/2
+let half = vdd/2
 let edge = 30.05e-9
 let ref_merged_d_sr = -1
 let ref_merged_d_sf = -1
@@ -144,9 +143,9 @@ foreach case merged_0 merged_1 merged_t tgate_0 tgate_1 tgate_t gate_0 gate_1 ga
   meas tran energy_pwr integ power_pwr from=109.9n to=149.9n
   meas tran energy_clk integ power_clk from=109.9n to=149.9n
   let charge_fc = -(charge_rise_a + charge_rise_b)/2*1e15
-  let cap_ff = charge_fc/3.3
+  let cap_ff = charge_fc/vdd
   let internal_pj = (energy_pwr + energy_clk)/2*1e12
-  let pin_pj = cap_ff*1e-15*3.3*3.3*1e12
+  let pin_pj = cap_ff*1e-15*vdd*vdd*1e12
   let total_pj = internal_pj + pin_pj
   echo clock case = $case clk_cap_ff = $&cap_ff energy_internal_pj = $&internal_pj energy_total_pj = $&total_pj
 end

@@ -1,8 +1,6 @@
-uf_tspc_dffr_1 clock-pin charge and energy per cycle, tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+uf_tspc_dffr_1 clock-pin charge and energy per cycle
 .include tspc_dffr_cell.sp
-.temp 25
-.param vdd = 3.3
+.csparam vdd = {vdd}
 
 * three copies, each with its own clock and supply source
 * data held at 0, held at 1, and toggling every cycle (activity 1)
@@ -26,7 +24,7 @@ Ccheck clkc 0 2f
 
 .control
 set num_threads=1
-echo corner = tt
+echo corner = $corner
 * Keep the step at 10 ps or less everywhere. Larger steps between the edges
 * let the trapezoidal rule ring in a source current, which put 9.8 fC on the
 * 2 fF check capacitor instead of 6.6 fC.
@@ -44,16 +42,16 @@ foreach case 0 1 t
   meas tran energy_pwr integ power_pwr from=109.9n to=149.9n
   meas tran energy_clk integ power_clk from=109.9n to=149.9n
   let charge_fc = -(charge_rise_a + charge_rise_b)/2*1e15
-  let cap_ff = charge_fc/3.3
+  let cap_ff = charge_fc/vdd
   let internal_pj = (energy_pwr + energy_clk)/2*1e12
-  let pin_pj = cap_ff*1e-15*3.3*3.3*1e12
+  let pin_pj = cap_ff*1e-15*vdd*vdd*1e12
   let total_pj = internal_pj + pin_pj
   echo data = $case clk_charge_fc = $&charge_fc clk_cap_ff = $&cap_ff energy_internal_pj = $&internal_pj energy_pin_pj = $&pin_pj energy_total_pj = $&total_pj
 end
 
 * check the measurement on the capacitor
 meas tran charge_check integ i(vclkc) from=109.9n to=119.9n
-let check_ff = -charge_check/3.3*1e15
+let check_ff = -charge_check/vdd*1e15
 echo clk_cap_check_2ff_ff = $&check_ff
 .endc
 .end

@@ -1,9 +1,8 @@
-uf_tspc_sdffr_1 stopped clock and lowest frequency, fs
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs
+uf_tspc_sdffr_1 stopped clock and lowest frequency
 .include tspc_sdffr_cell.sp
-.temp 100
 .option gmin=1e-15
-.param vdd = 3.6 period = 10u
+.param period = 10u
+.csparam vdd = {vdd}
 
 * clock in a level at 10 ns, capture at 30 ns, then stop the clock high or, after 40 ns, low
 Vpwr vpwr 0 {vdd}
@@ -61,10 +60,10 @@ Xpoff 0 vpwr vpwr vpwr sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 
 .control
 set num_threads=1
-echo corner = fs
-echo supply_v = 3.6
-echo temperature_c = 100
-let half = 3.6/2
+echo corner = $corner
+echo supply_v = $&vdd
+echo temperature_c = $temp
+let half = vdd/2
 
 * keep the sweep's results in the const plot, made before the first analysis
 let fmin_khz = -1

@@ -1,8 +1,6 @@
-uf_tspc_sdffr_1 capture, scan, reset and clock-to-Q, ss
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+uf_tspc_sdffr_1 capture, scan, reset and clock-to-Q
 .include tspc_sdffr_cell.sp
-.temp 100
-.param vdd = 3
+.csparam vdd = {vdd}
 
 * clock at 50 MHz, rising at 10 ns and every 20 ns after
 * The first edge clocks in a known level, because the cell has no DC state.
@@ -34,12 +32,12 @@ Chigh q_high 0 10f
 
 .control
 set num_threads=1
-echo corner = ss
-echo supply_v = 3
-echo temperature_c = 100
+echo corner = $corner
+echo supply_v = $&vdd
+echo temperature_c = $temp
 tran 5p 260n 0 0.5n
-let half = 3/2
-let low_limit = 0.1*3
+let half = vdd/2
+let low_limit = 0.1*vdd
 
 * check Q at the end of each interval
 compose sample_ns values 19 29 39 49 59 69 79 89 99 109 119 129 133 136 149 159 162 165 169 179 182 189 199 219 229 239 249 259
