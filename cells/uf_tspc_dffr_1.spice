@@ -12,6 +12,6 @@ XP5 qn y VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5
 XN5 qn CLK qn_down VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XN6 qn_down y VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XP6 qn RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XP7 Q qn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XN7 Q qn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.755 l=0.5
+XP7 Q qn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=6.0 l=0.5
+XN7 Q qn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=3.02 l=0.5
 .ends

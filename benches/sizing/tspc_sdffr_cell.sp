@@ -54,8 +54,8 @@ XN6 qn_down y VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + ad={0.42*diff} as={0.42*diff} pd={2*(0.42+diff)} ps={2*(0.42+diff)}
 XP6 qn RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 + ad={1.5*diff} as={1.5*diff} pd={2*(1.5+diff)} ps={2*(1.5+diff)}
-XP7 Q qn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-+ ad={1.5*diff} as={1.5*diff} pd={2*(1.5+diff)} ps={2*(1.5+diff)}
-XN7 Q qn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.755 l=0.5
-+ ad={0.755*diff} as={0.755*diff} pd={2*(0.755+diff)} ps={2*(0.755+diff)}
+XP7 Q qn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=6.0 l=0.5
++ ad={6.0*diff} as={6.0*diff} pd={2*(6.0+diff)} ps={2*(6.0+diff)}
+XN7 Q qn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=3.02 l=0.5
++ ad={3.02*diff} as={3.02*diff} pd={2*(3.02+diff)} ps={2*(3.02+diff)}
 .ends
