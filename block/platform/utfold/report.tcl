@@ -34,6 +34,25 @@ foreach name [lsort [dict keys $counts]] {
   puts "cell $name [dict get $counts $name]"
 }
 
+# Check the flops' clock pins against their max_transition
+set clock_pins [get_pins -hierarchical */CLK]
+set worst_clock_slew 0.0
+foreach pin $clock_pins {
+  set worst_clock_slew [expr { max($worst_clock_slew, [get_property $pin slew_max]) }]
+}
+set report_file $build/slew_violators_$corner.txt
+report_check_types -max_slew -violators > $report_file
+set stream [open $report_file]
+set violators [read $stream]
+close $stream
+set clock_violations [regexp -all -line {^\S+/CLK\s} $violators]
+puts [format "%s: %d clock pins, largest slew %.3f ns, %d over max_transition" $corner \
+  [llength $clock_pins] $worst_clock_slew $clock_violations]
+if { $clock_violations > 0 } {
+  puts $violators
+  error "$corner: a clock pin's slew is over its max_transition"
+}
+
 # Report setup slack and power at the constrained period
 set clock [lindex [all_clocks] 0]
 set clock_name [get_property $clock name]
