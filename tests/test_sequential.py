@@ -522,7 +522,7 @@ def test_scan_jobs():
 
 def test_single_data_pin_jobs_keep_their_names():
     target = flop_target(ROOT / "cells" / f"{NAME}.spice")
-    names = [job.name for job in flop_jobs(target, TT)][:4]
+    names = [job.name for job in flop_jobs(target, TT) if job.kind in ("setup", "hold")][:4]
     assert names == [f"tt_{kind}_{NAME}_D_Q_{edge}" for kind in ("setup", "hold")
                      for edge in ("rise", "fall")]
 

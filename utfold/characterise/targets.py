@@ -342,7 +342,9 @@ def sensitised_arcs(target):
 
 def flop_jobs(target, corner):
     flop, output = target.flop, target.outputs[0]
-    jobs = []
+
+    # the longest table first, so that it does not run alone at the end
+    jobs = [Job("flop_static", corner, target)]
     for kind in ("setup", "hold"):
         for pin in flop.data:
             for edge in ("rise", "fall"):
@@ -358,7 +360,7 @@ def flop_jobs(target, corner):
         jobs.append(Job("pulse", corner, target, flop.clear, output,
                         edge="high" if flop.clear_level else "low"))
         jobs.append(Job("clear", corner, target, flop.clear, output))
-    jobs += [Job("clock_q", corner, target, flop.clock, output), Job("flop_static", corner, target)]
+    jobs.append(Job("clock_q", corner, target, flop.clock, output))
     return jobs
 
 
