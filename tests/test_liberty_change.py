@@ -9,6 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 BEFORE = ROOT / "tests" / "cases" / "liberty_before"
 CORNERS = ("tt", "ss")
 
+# The flops were resized after the change of method, so only the cells without a clock are held
+# to the old files. At commit 4c758aa every cell, the flops included, was within the tolerances.
+UNCHANGED = ("uf_inv_1", "uf_inv_2", "uf_inv_4", "uf_buf_1", "uf_buf_4", "uf_xor2_1", "uf_tie_1")
+
 # constraints may move by the search's resolution, everything else by 0.5% or 1 ps
 CONSTRAINT_SHARE, CONSTRAINT_FLOOR = 0.01, 0.002
 OTHER_SHARE, TIME_FLOOR = 0.005, 0.001
@@ -92,11 +96,17 @@ def changes(before, after):
     return past, largest
 
 
+def only(found, cells=UNCHANGED):
+    """The values of the named cells."""
+    return {key: value for key, value in found.items()
+            if any(f"/cell({cell})#" in key for cell in cells)}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_moved_within_the_resolution(corner):
     name = f"utfold_{corner}.lib"
-    before = figures((BEFORE / name).read_text(), f"before/{name}")
-    after = figures((ROOT / "lib" / name).read_text(), f"lib/{name}")
+    before, after = (only(figures((folder / name).read_text(), f"{folder.name}/{name}"))
+                     for folder in (BEFORE, ROOT / "lib"))
     past, largest = changes(before, after)
     for kind, share in sorted(largest.items()):
         print(f"{corner}: largest {kind} move is {share:.0%} of its tolerance")
