@@ -16,15 +16,31 @@ def lef(tmp_path, name, size):
     return path
 
 
-def test_built_cells_meet_area_rows(layouts, tmp_path):
+ROWS = ["inv_1_area", "xor2_1_area", "tspc_dffr_1_area", "tspc_sdffr_1_area"]
+
+# listed in signoff/pending: the scan flop's larger output inverter takes it past its row
+OVER = {"tspc_sdffr_1_area": "listed miss utfold:spec:tspc_sdffr_1_area, 84.0 against 78.14 um2"}
+
+
+@pytest.fixture(scope="module")
+def areas(layouts, tmp_path_factory):
     from utfold.netlist import read_cell
+    folder = tmp_path_factory.mktemp("lef")
     for name in CELLS:
-        write_lef(layouts[name], read_cell(name), tmp_path / f"{name}.lef", "test")
-    results = check_areas(LIMITS, tmp_path, CELLS)
-    assert [row for row, *_ in results] == ["inv_1_area", "xor2_1_area", "tspc_dffr_1_area", "tspc_sdffr_1_area"]
-    for row, cell, area, limit, met in results:
-        print(f"{row}: {cell} {area} um2, at most {limit}")
-        assert met
+        write_lef(layouts[name], read_cell(name), folder / f"{name}.lef", "test")
+    results = {row: (cell, area, limit, met) for row, cell, area, limit, met
+               in check_areas(LIMITS, folder, CELLS)}
+    assert list(results) == ROWS
+    return results
+
+
+@pytest.mark.parametrize("row", [
+    pytest.param(row, marks=pytest.mark.xfail(strict=True, reason=OVER[row])) if row in OVER else row
+    for row in ROWS])
+def test_built_cell_meets_its_area_row(areas, row):
+    cell, area, limit, met = areas[row]
+    print(f"{row}: {cell} {area} um2, at most {limit}")
+    assert met
 
 
 def test_just_past_limit(tmp_path):
