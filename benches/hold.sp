@@ -2,49 +2,57 @@ Lowest clock frequency of the TSPC flops
 * Each flop has its own clock at 50% duty and its own period, so both are
 * searched in the same transient. RESET_B is low until 5 ns, and the clock
 * first rises at 10 ns. The flops capture 1 1 0 0 1 0 on six rising edges.
-* A moved input takes the other level 0.5 ns after each rising edge, which is
-* past the hold time, and the next captured level 0.5 ns after each falling
-* edge. A held input keeps the captured level until 0.5 ns after the falling
-* edge. Q is read 1% of a period before every clock edge.
+* A moved input takes the other level 0.5 ns after the 50% point of each
+* rising edge, which is past the hold time, and the next captured level
+* 0.5 ns after each falling edge. A held input keeps the captured level until
+* 0.5 ns after the falling edge. Q is read 1% of a period before every clock
+* edge.
 
 .param period_a = 1u period_b = 1u
+
+* Each clock has its flop's slow edge from the sharing bench, the CLK
+* max_transition over 0.6 (0 to 100%). No copies run with a 0.1 ns edge,
+* because that edge gave a lower figure at every corner and the copies
+* would double the run.
+.param clk_edge_a = {0.95n/0.6}
+.param clk_edge_b = {1.2n/0.6}
 Vpwr vpwr 0 {vdd}
 Vreset reset_b 0 pwl(0 0 5n 0 5.1n {vdd})
 Vhigh high 0 {vdd}
 
 * uf_tspc_dffr_1
-Vclk_a clk_a 0 pulse(0 {vdd} 10n 0.1n 0.1n {period_a/2-0.1n} {period_a})
+Vclk_a clk_a 0 pulse(0 {vdd} 10n {clk_edge_a} {clk_edge_a} {period_a/2-clk_edge_a} {period_a})
 Vmoved_a moved_a 0 pwl(0 {vdd}
-+ {10.55n} {vdd} {10.65n} 0
-+ {10.55n+0.5*period_a} 0 {10.65n+0.5*period_a} {vdd}
-+ {10.55n+1.0*period_a} {vdd} {10.65n+1.0*period_a} 0
-+ {10.55n+2.0*period_a} 0 {10.65n+2.0*period_a} {vdd}
-+ {10.55n+2.5*period_a} {vdd} {10.65n+2.5*period_a} 0
-+ {10.55n+3.0*period_a} 0 {10.65n+3.0*period_a} {vdd}
-+ {10.55n+4.0*period_a} {vdd} {10.65n+4.0*period_a} 0
-+ {10.55n+5.0*period_a} 0 {10.65n+5.0*period_a} {vdd})
++ {10.5n+clk_edge_a/2} {vdd} {10.6n+clk_edge_a/2} 0
++ {10.5n+clk_edge_a/2+0.5*period_a} 0 {10.6n+clk_edge_a/2+0.5*period_a} {vdd}
++ {10.5n+clk_edge_a/2+1.0*period_a} {vdd} {10.6n+clk_edge_a/2+1.0*period_a} 0
++ {10.5n+clk_edge_a/2+2.0*period_a} 0 {10.6n+clk_edge_a/2+2.0*period_a} {vdd}
++ {10.5n+clk_edge_a/2+2.5*period_a} {vdd} {10.6n+clk_edge_a/2+2.5*period_a} 0
++ {10.5n+clk_edge_a/2+3.0*period_a} 0 {10.6n+clk_edge_a/2+3.0*period_a} {vdd}
++ {10.5n+clk_edge_a/2+4.0*period_a} {vdd} {10.6n+clk_edge_a/2+4.0*period_a} 0
++ {10.5n+clk_edge_a/2+5.0*period_a} 0 {10.6n+clk_edge_a/2+5.0*period_a} {vdd})
 Vheld_a held_a 0 pwl(0 {vdd}
-+ {10.55n+1.5*period_a} {vdd} {10.65n+1.5*period_a} 0
-+ {10.55n+3.5*period_a} 0 {10.65n+3.5*period_a} {vdd}
-+ {10.55n+4.5*period_a} {vdd} {10.65n+4.5*period_a} 0)
++ {10.5n+clk_edge_a/2+1.5*period_a} {vdd} {10.6n+clk_edge_a/2+1.5*period_a} 0
++ {10.5n+clk_edge_a/2+3.5*period_a} 0 {10.6n+clk_edge_a/2+3.5*period_a} {vdd}
++ {10.5n+clk_edge_a/2+4.5*period_a} {vdd} {10.6n+clk_edge_a/2+4.5*period_a} 0)
 Xa_moved clk_a moved_a reset_b 0 0 vpwr vpwr q_a_moved uf_tspc_dffr_1
 Xa_held clk_a held_a reset_b 0 0 vpwr vpwr q_a_held uf_tspc_dffr_1
 
 * uf_tspc_sdffr_1 through D and through SI
-Vclk_b clk_b 0 pulse(0 {vdd} 10n 0.1n 0.1n {period_b/2-0.1n} {period_b})
+Vclk_b clk_b 0 pulse(0 {vdd} 10n {clk_edge_b} {clk_edge_b} {period_b/2-clk_edge_b} {period_b})
 Vmoved_b moved_b 0 pwl(0 {vdd}
-+ {10.55n} {vdd} {10.65n} 0
-+ {10.55n+0.5*period_b} 0 {10.65n+0.5*period_b} {vdd}
-+ {10.55n+1.0*period_b} {vdd} {10.65n+1.0*period_b} 0
-+ {10.55n+2.0*period_b} 0 {10.65n+2.0*period_b} {vdd}
-+ {10.55n+2.5*period_b} {vdd} {10.65n+2.5*period_b} 0
-+ {10.55n+3.0*period_b} 0 {10.65n+3.0*period_b} {vdd}
-+ {10.55n+4.0*period_b} {vdd} {10.65n+4.0*period_b} 0
-+ {10.55n+5.0*period_b} 0 {10.65n+5.0*period_b} {vdd})
++ {10.5n+clk_edge_b/2} {vdd} {10.6n+clk_edge_b/2} 0
++ {10.5n+clk_edge_b/2+0.5*period_b} 0 {10.6n+clk_edge_b/2+0.5*period_b} {vdd}
++ {10.5n+clk_edge_b/2+1.0*period_b} {vdd} {10.6n+clk_edge_b/2+1.0*period_b} 0
++ {10.5n+clk_edge_b/2+2.0*period_b} 0 {10.6n+clk_edge_b/2+2.0*period_b} {vdd}
++ {10.5n+clk_edge_b/2+2.5*period_b} {vdd} {10.6n+clk_edge_b/2+2.5*period_b} 0
++ {10.5n+clk_edge_b/2+3.0*period_b} 0 {10.6n+clk_edge_b/2+3.0*period_b} {vdd}
++ {10.5n+clk_edge_b/2+4.0*period_b} {vdd} {10.6n+clk_edge_b/2+4.0*period_b} 0
++ {10.5n+clk_edge_b/2+5.0*period_b} 0 {10.6n+clk_edge_b/2+5.0*period_b} {vdd})
 Vheld_b held_b 0 pwl(0 {vdd}
-+ {10.55n+1.5*period_b} {vdd} {10.65n+1.5*period_b} 0
-+ {10.55n+3.5*period_b} 0 {10.65n+3.5*period_b} {vdd}
-+ {10.55n+4.5*period_b} {vdd} {10.65n+4.5*period_b} 0)
++ {10.5n+clk_edge_b/2+1.5*period_b} {vdd} {10.6n+clk_edge_b/2+1.5*period_b} 0
++ {10.5n+clk_edge_b/2+3.5*period_b} 0 {10.6n+clk_edge_b/2+3.5*period_b} {vdd}
++ {10.5n+clk_edge_b/2+4.5*period_b} {vdd} {10.6n+clk_edge_b/2+4.5*period_b} 0)
 Xb_moved clk_b moved_b reset_b 0 0 0 0 vpwr vpwr q_b_moved uf_tspc_sdffr_1
 Xb_held clk_b held_b reset_b 0 0 0 0 vpwr vpwr q_b_held uf_tspc_sdffr_1
 Xb_scan clk_b 0 reset_b high moved_b 0 0 vpwr vpwr q_b_scan uf_tspc_sdffr_1

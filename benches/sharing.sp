@@ -7,64 +7,76 @@ Vpwr vpwr 0 {vdd}
 Vhigh high 0 {vdd}
 Vreset reset_b 0 pwl(0 0 5n 0 5.1n {vdd})
 
-* clocks at 50 MHz with 0.1 ns and 1 ns edges, rising at 10 ns and every 20 ns after
+* clocks at 50 MHz, each edge starting at 10 ns and every 10 ns after
+* Each flop's slow edge (0 to 100%) is its CLK max_transition in
+* library.toml (20 to 80%) over 0.6, so that the rows are checked at that
+* limit. python3 -m utfold.margins slew finds the limits by changing
+* clk_edge_a (uf_tspc_dffr_1) and clk_edge_b (uf_tspc_sdffr_1) alone, so
+* every slow timing below follows them.
+.param clk_edge_a = {0.95n/0.6}
+.param clk_edge_b = {1.2n/0.6}
 Vclk_fast clk_fast 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
-Vclk_slow clk_slow 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
+Vclk_slow_a clk_slow_a 0 pulse(0 {vdd} 10n {clk_edge_a} {clk_edge_a} {10n-clk_edge_a} 20n)
+Vclk_slow_b clk_slow_b 0 pulse(0 {vdd} 10n {clk_edge_b} {clk_edge_b} {10n-clk_edge_b} 20n)
 
-* data toggling 5 ns before each rising edge
-Vtoggle toggle 0 pulse(0 {vdd} 5n 0.1n 0.1n 19.9n 40n)
+* data toggling halfway through each low phase, 50% points
+Vtoggle_fast toggle_fast 0 pulse(0 {vdd} 5n 0.1n 0.1n 19.9n 40n)
+Vtoggle_slow_a toggle_slow_a 0 pulse(0 {vdd} {5n+clk_edge_a/2-0.05n} 0.1n 0.1n 19.9n 40n)
+Vtoggle_slow_b toggle_slow_b 0 pulse(0 {vdd} {5n+clk_edge_b/2-0.05n} 0.1n 0.1n 19.9n 40n)
 
 * data moved 0.5 ns after each clock edge, 50% to 50%
 * moved0 falls after each rising edge and captures 1, and moved1 rises after
 * each rising edge and captures 0.
 Vmoved0_fast moved0_fast 0 pulse({vdd} 0 10.5n 0.1n 0.1n 9.9n 20n)
 Vmoved1_fast moved1_fast 0 pulse(0 {vdd} 10.5n 0.1n 0.1n 9.9n 20n)
-Vmoved0_slow moved0_slow 0 pulse({vdd} 0 10.95n 0.1n 0.1n 9.9n 20n)
-Vmoved1_slow moved1_slow 0 pulse(0 {vdd} 10.95n 0.1n 0.1n 9.9n 20n)
+Vmoved0_slow_a moved0_slow_a 0 pulse({vdd} 0 {10.45n+clk_edge_a/2} 0.1n 0.1n 9.9n 20n)
+Vmoved1_slow_a moved1_slow_a 0 pulse(0 {vdd} {10.45n+clk_edge_a/2} 0.1n 0.1n 9.9n 20n)
+Vmoved0_slow_b moved0_slow_b 0 pulse({vdd} 0 {10.45n+clk_edge_b/2} 0.1n 0.1n 9.9n 20n)
+Vmoved1_slow_b moved1_slow_b 0 pulse(0 {vdd} {10.45n+clk_edge_b/2} 0.1n 0.1n 9.9n 20n)
 
-* SE moved 0.5 ns after each rising edge and back 8.5 ns after it
+* SE moved 0.5 ns after each rising edge and back 8.5 ns after the edge starts
 * SI is always the complement of D, so the mux output changes twice while
 * the clock is high.
 Vse_rise_fast se_rise_fast 0 pulse(0 {vdd} 10.5n 0.1n 0.1n 7.9n 20n)
 Vse_fall_fast se_fall_fast 0 pulse({vdd} 0 10.5n 0.1n 0.1n 7.9n 20n)
-Vse_rise_slow se_rise_slow 0 pulse(0 {vdd} 10.95n 0.1n 0.1n 7.45n 20n)
-Vse_fall_slow se_fall_slow 0 pulse({vdd} 0 10.95n 0.1n 0.1n 7.45n 20n)
+Vse_rise_slow se_rise_slow 0 pulse(0 {vdd} {10.45n+clk_edge_b/2} 0.1n 0.1n {7.95n-clk_edge_b/2} 20n)
+Vse_fall_slow se_fall_slow 0 pulse({vdd} 0 {10.45n+clk_edge_b/2} 0.1n 0.1n {7.95n-clk_edge_b/2} 20n)
 
 * uf_tspc_dffr_1
 Xa_held1_fast clk_fast high reset_b 0 0 vpwr vpwr qa_held1_fast uf_tspc_dffr_1
 Xa_held0_fast clk_fast 0 reset_b 0 0 vpwr vpwr qa_held0_fast uf_tspc_dffr_1
-Xa_toggle_fast clk_fast toggle reset_b 0 0 vpwr vpwr qa_toggle_fast uf_tspc_dffr_1
+Xa_toggle_fast clk_fast toggle_fast reset_b 0 0 vpwr vpwr qa_toggle_fast uf_tspc_dffr_1
 Xa_moved0_fast clk_fast moved0_fast reset_b 0 0 vpwr vpwr qa_moved0_fast uf_tspc_dffr_1
 Xa_moved1_fast clk_fast moved1_fast reset_b 0 0 vpwr vpwr qa_moved1_fast uf_tspc_dffr_1
-Xa_held1_slow clk_slow high reset_b 0 0 vpwr vpwr qa_held1_slow uf_tspc_dffr_1
-Xa_held0_slow clk_slow 0 reset_b 0 0 vpwr vpwr qa_held0_slow uf_tspc_dffr_1
-Xa_toggle_slow clk_slow toggle reset_b 0 0 vpwr vpwr qa_toggle_slow uf_tspc_dffr_1
-Xa_moved0_slow clk_slow moved0_slow reset_b 0 0 vpwr vpwr qa_moved0_slow uf_tspc_dffr_1
-Xa_moved1_slow clk_slow moved1_slow reset_b 0 0 vpwr vpwr qa_moved1_slow uf_tspc_dffr_1
+Xa_held1_slow clk_slow_a high reset_b 0 0 vpwr vpwr qa_held1_slow uf_tspc_dffr_1
+Xa_held0_slow clk_slow_a 0 reset_b 0 0 vpwr vpwr qa_held0_slow uf_tspc_dffr_1
+Xa_toggle_slow clk_slow_a toggle_slow_a reset_b 0 0 vpwr vpwr qa_toggle_slow uf_tspc_dffr_1
+Xa_moved0_slow clk_slow_a moved0_slow_a reset_b 0 0 vpwr vpwr qa_moved0_slow uf_tspc_dffr_1
+Xa_moved1_slow clk_slow_a moved1_slow_a reset_b 0 0 vpwr vpwr qa_moved1_slow uf_tspc_dffr_1
 
 * uf_tspc_sdffr_1 through D, SE low
 Xb_held1_fast clk_fast high reset_b 0 0 0 0 vpwr vpwr qb_held1_fast uf_tspc_sdffr_1
 Xb_held0_fast clk_fast 0 reset_b 0 0 0 0 vpwr vpwr qb_held0_fast uf_tspc_sdffr_1
-Xb_toggle_fast clk_fast toggle reset_b 0 0 0 0 vpwr vpwr qb_toggle_fast uf_tspc_sdffr_1
+Xb_toggle_fast clk_fast toggle_fast reset_b 0 0 0 0 vpwr vpwr qb_toggle_fast uf_tspc_sdffr_1
 Xb_moved0_fast clk_fast moved0_fast reset_b 0 0 0 0 vpwr vpwr qb_moved0_fast uf_tspc_sdffr_1
 Xb_moved1_fast clk_fast moved1_fast reset_b 0 0 0 0 vpwr vpwr qb_moved1_fast uf_tspc_sdffr_1
-Xb_held1_slow clk_slow high reset_b 0 0 0 0 vpwr vpwr qb_held1_slow uf_tspc_sdffr_1
-Xb_held0_slow clk_slow 0 reset_b 0 0 0 0 vpwr vpwr qb_held0_slow uf_tspc_sdffr_1
-Xb_toggle_slow clk_slow toggle reset_b 0 0 0 0 vpwr vpwr qb_toggle_slow uf_tspc_sdffr_1
-Xb_moved0_slow clk_slow moved0_slow reset_b 0 0 0 0 vpwr vpwr qb_moved0_slow uf_tspc_sdffr_1
-Xb_moved1_slow clk_slow moved1_slow reset_b 0 0 0 0 vpwr vpwr qb_moved1_slow uf_tspc_sdffr_1
+Xb_held1_slow clk_slow_b high reset_b 0 0 0 0 vpwr vpwr qb_held1_slow uf_tspc_sdffr_1
+Xb_held0_slow clk_slow_b 0 reset_b 0 0 0 0 vpwr vpwr qb_held0_slow uf_tspc_sdffr_1
+Xb_toggle_slow clk_slow_b toggle_slow_b reset_b 0 0 0 0 vpwr vpwr qb_toggle_slow uf_tspc_sdffr_1
+Xb_moved0_slow clk_slow_b moved0_slow_b reset_b 0 0 0 0 vpwr vpwr qb_moved0_slow uf_tspc_sdffr_1
+Xb_moved1_slow clk_slow_b moved1_slow_b reset_b 0 0 0 0 vpwr vpwr qb_moved1_slow uf_tspc_sdffr_1
 
 * uf_tspc_sdffr_1 through SI, SE high and D low
 Xb_si_held1_fast clk_fast 0 reset_b high high 0 0 vpwr vpwr qb_si_held1_fast uf_tspc_sdffr_1
 Xb_si_held0_fast clk_fast 0 reset_b high 0 0 0 vpwr vpwr qb_si_held0_fast uf_tspc_sdffr_1
-Xb_si_toggle_fast clk_fast 0 reset_b high toggle 0 0 vpwr vpwr qb_si_toggle_fast uf_tspc_sdffr_1
+Xb_si_toggle_fast clk_fast 0 reset_b high toggle_fast 0 0 vpwr vpwr qb_si_toggle_fast uf_tspc_sdffr_1
 Xb_si_moved0_fast clk_fast 0 reset_b high moved0_fast 0 0 vpwr vpwr qb_si_moved0_fast uf_tspc_sdffr_1
 Xb_si_moved1_fast clk_fast 0 reset_b high moved1_fast 0 0 vpwr vpwr qb_si_moved1_fast uf_tspc_sdffr_1
-Xb_si_held1_slow clk_slow 0 reset_b high high 0 0 vpwr vpwr qb_si_held1_slow uf_tspc_sdffr_1
-Xb_si_held0_slow clk_slow 0 reset_b high 0 0 0 vpwr vpwr qb_si_held0_slow uf_tspc_sdffr_1
-Xb_si_toggle_slow clk_slow 0 reset_b high toggle 0 0 vpwr vpwr qb_si_toggle_slow uf_tspc_sdffr_1
-Xb_si_moved0_slow clk_slow 0 reset_b high moved0_slow 0 0 vpwr vpwr qb_si_moved0_slow uf_tspc_sdffr_1
-Xb_si_moved1_slow clk_slow 0 reset_b high moved1_slow 0 0 vpwr vpwr qb_si_moved1_slow uf_tspc_sdffr_1
+Xb_si_held1_slow clk_slow_b 0 reset_b high high 0 0 vpwr vpwr qb_si_held1_slow uf_tspc_sdffr_1
+Xb_si_held0_slow clk_slow_b 0 reset_b high 0 0 0 vpwr vpwr qb_si_held0_slow uf_tspc_sdffr_1
+Xb_si_toggle_slow clk_slow_b 0 reset_b high toggle_slow_b 0 0 vpwr vpwr qb_si_toggle_slow uf_tspc_sdffr_1
+Xb_si_moved0_slow clk_slow_b 0 reset_b high moved0_slow_b 0 0 vpwr vpwr qb_si_moved0_slow uf_tspc_sdffr_1
+Xb_si_moved1_slow clk_slow_b 0 reset_b high moved1_slow_b 0 0 vpwr vpwr qb_si_moved1_slow uf_tspc_sdffr_1
 
 * uf_tspc_sdffr_1 with SE moved
 * se_rise_d1 and se_fall_d0 capture 1 and then turn the mux output to 0, so
@@ -74,10 +86,10 @@ Xb_se_rise_d1_fast clk_fast high reset_b se_rise_fast 0 0 0 vpwr vpwr qb_se_rise
 Xb_se_fall_d0_fast clk_fast 0 reset_b se_fall_fast high 0 0 vpwr vpwr qb_se_fall_d0_fast uf_tspc_sdffr_1
 Xb_se_rise_d0_fast clk_fast 0 reset_b se_rise_fast high 0 0 vpwr vpwr qb_se_rise_d0_fast uf_tspc_sdffr_1
 Xb_se_fall_d1_fast clk_fast high reset_b se_fall_fast 0 0 0 vpwr vpwr qb_se_fall_d1_fast uf_tspc_sdffr_1
-Xb_se_rise_d1_slow clk_slow high reset_b se_rise_slow 0 0 0 vpwr vpwr qb_se_rise_d1_slow uf_tspc_sdffr_1
-Xb_se_fall_d0_slow clk_slow 0 reset_b se_fall_slow high 0 0 vpwr vpwr qb_se_fall_d0_slow uf_tspc_sdffr_1
-Xb_se_rise_d0_slow clk_slow 0 reset_b se_rise_slow high 0 0 vpwr vpwr qb_se_rise_d0_slow uf_tspc_sdffr_1
-Xb_se_fall_d1_slow clk_slow high reset_b se_fall_slow 0 0 0 vpwr vpwr qb_se_fall_d1_slow uf_tspc_sdffr_1
+Xb_se_rise_d1_slow clk_slow_b high reset_b se_rise_slow 0 0 0 vpwr vpwr qb_se_rise_d1_slow uf_tspc_sdffr_1
+Xb_se_fall_d0_slow clk_slow_b 0 reset_b se_fall_slow high 0 0 vpwr vpwr qb_se_fall_d0_slow uf_tspc_sdffr_1
+Xb_se_rise_d0_slow clk_slow_b 0 reset_b se_rise_slow high 0 0 vpwr vpwr qb_se_rise_d0_slow uf_tspc_sdffr_1
+Xb_se_fall_d1_slow clk_slow_b high reset_b se_fall_slow 0 0 0 vpwr vpwr qb_se_fall_d1_slow uf_tspc_sdffr_1
 
 * loads on Q
 .param load = 10f
@@ -124,7 +136,6 @@ Cqb_se_fall_d1_slow qb_se_fall_d1_slow 0 {load}
 set num_threads=1
 compose gmins values 1e-15 1e-14
 compose tags values 15 14
-compose moves values 0.5e-9 0.95e-9
 
 let g_index = 0
 while g_index < 2
@@ -141,30 +152,45 @@ while g_index < 2
   * check the stored levels after the edges at 10, 30 and 50 ns
   let low = 0.1*vdd_level
   let high = 0.9*vdd_level
-  let errors = 0
-  foreach unit a_held1 b_held1 b_si_held1 a_moved0 b_moved0 b_si_moved0 b_se_rise_d1 b_se_fall_d0
-    foreach edge fast slow
+  let errors_a = 0
+  let errors_b = 0
+  foreach edge fast slow
+    foreach unit a_held1 a_moved0
       meas tran q_first find v(q{$unit}_{$edge}) at=29n
       meas tran q_second find v(q{$unit}_{$edge}) at=49n
-      let errors = errors + (q_first lt high) + (q_second lt high)
+      let errors_a = errors_a + (q_first lt high) + (q_second lt high)
     end
-  end
-  foreach unit a_held0 b_held0 b_si_held0 a_moved1 b_moved1 b_si_moved1 b_se_rise_d0 b_se_fall_d1
-    foreach edge fast slow
+    foreach unit a_held0 a_moved1
       meas tran q_first find v(q{$unit}_{$edge}) at=29n
       meas tran q_second find v(q{$unit}_{$edge}) at=49n
-      let errors = errors + (q_first gt low) + (q_second gt low)
+      let errors_a = errors_a + (q_first gt low) + (q_second gt low)
     end
-  end
-  foreach unit a_toggle b_toggle b_si_toggle
-    foreach edge fast slow
+    meas tran q_first find v(qa_toggle_{$edge}) at=29n
+    meas tran q_second find v(qa_toggle_{$edge}) at=49n
+    meas tran q_third find v(qa_toggle_{$edge}) at=59n
+    let errors_a = errors_a + (q_first lt high) + (q_second gt low) + (q_third lt high)
+
+    foreach unit b_held1 b_si_held1 b_moved0 b_si_moved0 b_se_rise_d1 b_se_fall_d0
+      meas tran q_first find v(q{$unit}_{$edge}) at=29n
+      meas tran q_second find v(q{$unit}_{$edge}) at=49n
+      let errors_b = errors_b + (q_first lt high) + (q_second lt high)
+    end
+    foreach unit b_held0 b_si_held0 b_moved1 b_si_moved1 b_se_rise_d0 b_se_fall_d1
+      meas tran q_first find v(q{$unit}_{$edge}) at=29n
+      meas tran q_second find v(q{$unit}_{$edge}) at=49n
+      let errors_b = errors_b + (q_first gt low) + (q_second gt low)
+    end
+    foreach unit b_toggle b_si_toggle
       meas tran q_first find v(q{$unit}_{$edge}) at=29n
       meas tran q_second find v(q{$unit}_{$edge}) at=49n
       meas tran q_third find v(q{$unit}_{$edge}) at=59n
-      let errors = errors + (q_first lt high) + (q_second gt low) + (q_third lt high)
+      let errors_b = errors_b + (q_first lt high) + (q_second gt low) + (q_third lt high)
     end
   end
+  let errors = errors_a + errors_b
   echo "stored_level_errors = $&errors"
+  echo "uf_tspc_dffr_1_stored_level_errors = $&errors_a"
+  echo "uf_tspc_sdffr_1_stored_level_errors = $&errors_b"
 
   * record the starting levels of the inner stack nodes
   * y_down is high at the edge for y_high_toggle and y_high_moved0, because x
@@ -188,30 +214,45 @@ while g_index < 2
     meas tran start_qn_si_toggle_slow find v(xb_si_toggle_slow.qn) at=25n
   end
 
-  * print the figures only from copies that stored what they were given
+  * print the figures only of a flop whose copies all stored what they were given
   * Each droop is taken over the phase in which the node must hold, from the
   * start of the edge that opens it to the start of the edge that closes it,
   * as a share of the measured supply. The high phase after the edge at 30 ns
   * and the low phase after it are judged, except that the toggling copies
   * are judged at 50 ns for y_high (1 captured after a captured 0) and from
-  * 20 ns for qn_low (1 stored while D falls at 25 ns).
-  if errors = 0
-    let e = 0
-    foreach edge fast slow
-      let move_end = 30e-9 + moves[e]
+  * 20 ns for qn_low (1 stored while D falls halfway through the low phase).
+  let half = vdd_level/2
+  let e = 0
+  foreach edge fast slow
 
-      * D through both flops, then SI through the scan flop
-      let k = 0
-      foreach unit a_ b_ b_si_
-        set cell = uf_tspc_sdffr_1
-        set via = si_
-        if k = 0
-          set cell = uf_tspc_dffr_1
-        end
-        if k < 2
-          set via = ""
-        end
+    * find where each flop's moved data start, 0.45 ns after its clock's 50% point
+    set clock_a = clk_fast
+    set clock_b = clk_fast
+    if e = 1
+      set clock_a = clk_slow_a
+      set clock_b = clk_slow_b
+    end
+    meas tran clock_mid_a when v($clock_a)=$&half rise=2
+    meas tran clock_mid_b when v($clock_b)=$&half rise=2
+    let move_end_a = clock_mid_a + 0.45e-9
+    let move_end_b = clock_mid_b + 0.45e-9
 
+    * D through both flops, then SI through the scan flop
+    let k = 0
+    foreach unit a_ b_ b_si_
+      set cell = uf_tspc_sdffr_1
+      set via = si_
+      let stored = (errors_b eq 0)
+      let move_end = move_end_b
+      if k = 0
+        set cell = uf_tspc_dffr_1
+        let stored = (errors_a eq 0)
+        let move_end = move_end_a
+      end
+      if k < 2
+        set via = ""
+      end
+      if stored
         * x floating high
         meas tran level min v(x{$unit}held0_{$edge}.x) from=30n to=40n
         let pct = (vdd_level - level)/vdd_level*100
@@ -276,9 +317,11 @@ while g_index < 2
         meas tran level max v(x{$unit}moved0_{$edge}.qn) from=40n to=50n
         let pct = level/vdd_level*100
         echo "raw__{$cell}__qn_low_{$via}moved0_{$edge}__droop_pct__g$&tag = $&pct"
-        let k = k + 1
       end
+      let k = k + 1
+    end
 
+    if errors_b = 0
       * SE moved, capturing 1
       foreach stimulus se_rise_d1 se_fall_d0
         meas tran level max v(xb_{$stimulus}_{$edge}.x) from=30n to=40n
@@ -296,13 +339,13 @@ while g_index < 2
       * x floats high until the mux output rises, and low after SE returns
       * at 38.5 ns.
       foreach stimulus se_rise_d0 se_fall_d1
-        meas tran level min v(xb_{$stimulus}_{$edge}.x) from=30n to=$&move_end
+        meas tran level min v(xb_{$stimulus}_{$edge}.x) from=30n to=$&move_end_b
         let pct = (vdd_level - level)/vdd_level*100
         echo "raw__uf_tspc_sdffr_1__x_high_{$stimulus}_{$edge}__droop_pct__g$&tag = $&pct"
         meas tran level max v(xb_{$stimulus}_{$edge}.x) from=35n to=40n
         let pct = level/vdd_level*100
         echo "raw__uf_tspc_sdffr_1__x_low_{$stimulus}_{$edge}__droop_pct__g$&tag = $&pct"
-        meas tran x_off when v(xb_{$stimulus}_{$edge}.x)=$&low fall=1 td=$&move_end
+        meas tran x_off when v(xb_{$stimulus}_{$edge}.x)=$&low fall=1 td=$&move_end_b
         meas tran level max v(xb_{$stimulus}_{$edge}.y) from=$&x_off to=40n
         let pct = level/vdd_level*100
         echo "raw__uf_tspc_sdffr_1__y_low_{$stimulus}_{$edge}__droop_pct__g$&tag = $&pct"
@@ -313,8 +356,8 @@ while g_index < 2
         let pct = (vdd_level - level)/vdd_level*100
         echo "raw__uf_tspc_sdffr_1__qn_high_{$stimulus}_{$edge}__droop_pct__g$&tag = $&pct"
       end
-      let e = e + 1
     end
+    let e = e + 1
   end
   let g_index = g_index + 1
 end

@@ -93,8 +93,11 @@ Lowest frequency
 ~~~~~~~~~~~~~~~~
 
 Each flop has its own clock, so both are searched in the same transient.
-The copies capture 1 1 0 0 1 0 on six rising edges, and Q is read 1% of a
-period before every edge.
+Each clock has its flop's slow edge (see `Largest clock slew`_), and the
+data moves below are timed from the 50% point of that edge. A 0.1 ns edge
+gave a lower figure for both flops at every corner, so the bench has no
+copies with a fast edge. The copies capture 1 1 0 0 1 0 on six rising
+edges, and Q is read 1% of a period before every edge.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +125,9 @@ Droop
 ~~~~~
 
 The sharing bench runs 38 copies at 50 MHz, so that leakage adds nothing,
-with clock edges of 0.1 ns and 1 ns and 10 fF on Q. D is held at 0 or 1,
-toggles, or moves 0.5 ns after each edge, and the scan flop repeats each case
+with a 0.1 ns clock edge and each flop's slow edge, and 10 fF on Q. D is
+held at 0 or 1, toggles halfway through the low phase, or moves 0.5 ns after
+the 50% point of each edge, and the scan flop repeats each case
 through SI and with SE moved. The copies put the stack's inner nodes (x_up,
 y_down and qn_down) at each level that the data can leave them at, and the
 deck prints those levels. Every excursion counts, whether it comes from
@@ -293,6 +297,105 @@ node of uf_tspc_dffr_1 moves by at most 7.41% of VDD at any corner. In
 uf_tspc_sdffr_1, x also droops by up to 16.44% (sf) when y falls, because the
 layout puts 0.70 fF of wiring between x and y, against 0.13 fF in
 uf_tspc_dffr_1. The cells have not been resized for either.
+
+Largest clock slew
+------------------
+
+With a slow clock edge the clocked pfet and nfet of a TSPC stage conduct
+together, so each flop carries a max_transition on its CLK pin. It is the
+largest clock slew (20% to 80%) at which the flop still stores both levels
+and meets its sharing and lowest-frequency rows at tt, ss, sf and fs. It is
+set in cells/library.toml, which the characteriser reads to stop the flop's
+clock tables there.
+
+The sharing and hold benches give each flop a slow clock of its own. The
+edge of that clock (0 to 100%) is the parameter ``clk_edge_a`` for
+uf_tspc_dffr_1 and ``clk_edge_b`` for uf_tspc_sdffr_1, which is the slew
+divided by 0.6, and every slow data move is timed from the 50% point of the
+edge. A moved D therefore switches while a slow edge is still rising, so the
+moved copies also test the hold time at that slew. ``signoff run`` runs both
+decks with each parameter at its flop's limit.
+
+The finder, ``python3 -m utfold.margins slew``, changes those two parameters
+and nothing else. One trial runs both decks at the four corners, each flop
+at its own slew, with at most four ngspice processes at a time. A flop
+passes a trial when, at every corner, all of its copies store the right
+levels (the sharing bench's count of wrong levels for that flop, and the
+hold bench's search at 1 MHz), no figure moves by more than 10% between the
+gmins, and the worst corner of its sharing and lowest-frequency figures
+meets the locked rows ``NAME_sharing`` and ``NAME_fmin``. Their limits are
+read from signoff/utfold.limits.toml.
+
+Each flop's bracket starts at 0.25 ns to 4 ns and is halved in log slew on a
+0.05 ns grid, so the result is the largest passing slew rounded down to
+0.05 ns. An end of the range is tried only when a bracket reaches it. Once
+one flop's limit is found, that flop runs at its limit until the other's is
+found. The command stops with a message when a run fails, when a log lacks
+a figure or a count, when a flop fails at 0.25 ns, and when 12 trials leave
+a bracket open.
+
+Running the finder
+~~~~~~~~~~~~~~~~~~
+
+Run it from the project's root once ``make extract`` has written both
+flops::
+
+    python3 -m utfold.margins slew
+
+It joins build/extracted/uf_tspc_dffr_1.spice and uf_tspc_sdffr_1.spice into
+build/slew/cells.spice, and each trial runs in its own folder under
+build/slew. ``--netlist`` takes one file that holds both flops instead, and
+``--low`` and ``--high`` narrow the range in ns. The command prints each
+corner's figures and each flop's verdict as it goes, and then one line for
+each flop, for example::
+
+    uf_tspc_dffr_1_clk_max_transition_ns = 0.95
+
+Limits found
+~~~~~~~~~~~~
+
+The limits below come from one run of the finder over the whole range, on
+the flops extracted after the output inverter was widened (XP7 6.0 um, XN7
+3.02 um). It took 6 trials and 39 minutes, with four ngspice processes at a
+time on six cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 20 30
+
+   * - flop
+     - CLK max_transition
+     - passed at
+     - failed at
+     - set by
+   * - uf_tspc_dffr_1
+     - 0.95 ns
+     - 0.5, 0.7, 0.85, 0.9, 0.95 ns
+     - 1 ns
+     - droop of qn at a capture of 0 at sf, 19.27% at 0.95 ns and 20.03% at
+       1 ns
+   * - uf_tspc_sdffr_1
+     - 1.2 ns
+     - 1, 1.2 ns
+     - 1.25, 1.3, 1.4, 2 ns
+     - droop of qn at a capture of 0 at sf, 19.42% at 1.2 ns and 20.19% at
+       1.25 ns
+
+Both limits are set by the race of the second and third stages, whose dip on
+qn deepens as the clock edge slows, and always by the copy whose D rises
+just after the edge (``qn_capture0_moved1_slow``). Every copy stored its
+levels in every trial, up to 2 ns. The lowest frequency stayed under 48 kHz
+at every slew and corner, against the row's 100 kHz, and no figure moved by
+more than 0.98% between the gmins.
+
+The decks were then run once more as committed, with each flop at its own
+limit, at the four corners. Both flops passed, with a worst droop of 19.27%
+(uf_tspc_dffr_1) and 19.42% (uf_tspc_sdffr_1), both at sf. The finder never
+ran that pair of slews together. The other flop's clock moves the time steps
+of the shared transient, which moved a lowest frequency by up to 1%.
+
+The Liberty files in lib/ were made before these limits were set. Their
+clock tables still reach 2.5 ns until the library is characterised again.
 
 Hand checks
 -----------

@@ -61,8 +61,13 @@ GMIN_SHIFT_PCT = 10.0
 NAME = re.compile(r"[a-z0-9]+(_[a-z0-9]+)*")
 
 
-def read_raw(path, cells, quantities):
-    """Raw results of one run: {(cell, quantity): {case: {tag: value}}}, complete or an error."""
+def read_raw(path, cells, quantities, lost=None):
+    """Raw results of one run: {(cell, quantity): {case: {tag: value}}}, complete or an error.
+
+    With lost, a dict, a cell that loses its data at the highest frequency is entered there with
+    the message instead of failing the run, and the lines of a cell already there are skipped.
+    Neither needs to be complete.
+    """
     path = Path(path)
     if not path.is_file():
         raise MarginError(f"{path}: no ngspice output")
@@ -81,6 +86,8 @@ def read_raw(path, cells, quantities):
         _, cell, case, quantity, tag = parts
         if cell not in cells:
             raise MarginError(f"{path}:{number}: {cell} is not a cell of this bench")
+        if lost is not None and cell in lost:
+            continue
         if tag not in GMIN_TAGS:
             raise MarginError(f"{path}:{number}: {tag} is not a gmin tag")
         try:
@@ -92,7 +99,11 @@ def read_raw(path, cells, quantities):
 
         # a search that failed at its highest frequency has no figure
         if quantity == "top_failed":
-            failed.append(f"{cell} loses its data at the highest frequency tried ({tag})")
+            message = f"{cell} loses its data at the highest frequency tried ({tag})"
+            if lost is None:
+                failed.append(message)
+            else:
+                lost[cell] = message
             continue
         if quantity not in quantities:
             raise MarginError(f"{path}:{number}: {quantity} is not a quantity of this bench")
@@ -107,7 +118,11 @@ def read_raw(path, cells, quantities):
         raise MarginError(f"{path}: " + "; ".join(failed))
 
     # every cell needs every quantity, and every case both gmins
+    for key in [key for key in found if lost and key[0] in lost]:
+        del found[key]
     for cell in cells:
+        if lost and cell in lost:
+            continue
         for quantity in quantities:
             cases = found.get((cell, quantity))
             if not cases:
@@ -237,6 +252,311 @@ def report_leaky(per_corner, out=None):
     return sound
 
 
+# the largest clock slew
+
+SLEW_CORNERS = (("tt", 3.3, 25), ("ss", 3.0, 100), ("sf", 3.6, 100), ("fs", 3.6, 100))
+SLEW_BENCHES = {"sharing": "benches/sharing.sp", "hold": "benches/hold.sp"}
+SLEW_ROWS = {"droop_pct": ("sharing", "sharing"), "fmin_khz": ("hold", "fmin")}
+SLEW_LIMITS = "signoff/utfold.limits.toml"
+SLEW_RANGE_NS = (0.25, 4.0)
+SLEW_STEP_NS = 0.05
+SLEW_TRIALS = 12
+SLEW_WORKERS = 4
+RAMP_SHARE = 0.6
+EDGE_PARAMETERS = {"uf_tspc_dffr_1": "clk_edge_a", "uf_tspc_sdffr_1": "clk_edge_b"}
+STORED = re.compile(r"(\w+)_stored_level_errors\s*=(.*)")
+
+
+def slew_rows(path, cells):
+    """{(cell, quantity): max} from the locked rows NAME_sharing and NAME_fmin of each cell."""
+    import tomllib
+
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path}: no such limits file")
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise MarginError(f"{path}: {error}") from None
+    by_name = {row.get("name"): row for row in rows if isinstance(row, dict)}
+    limits = {}
+    for cell in cells:
+        for quantity, (bench, suffix) in SLEW_ROWS.items():
+            name = f"{cell.removeprefix('uf_')}_{suffix}"
+            figure = f"{bench}.{cell}_{quantity}"
+            row = by_name.get(name)
+            if row is None:
+                raise MarginError(f"{path}: no row {name}")
+            if row.get("figure") != figure:
+                raise MarginError(f"{path}: row {name} reads {row.get('figure')}, not {figure}")
+            value = row.get("max")
+            if "min" in row or isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise MarginError(f"{path}: row {name} has no plain max")
+            limits[(cell, quantity)] = float(value)
+    return limits
+
+
+def with_clock_edges(text, edges, deck):
+    """The deck with the one line of each parameter set to its edge: {parameter: seconds}."""
+    for parameter, edge in edges.items():
+        line = re.compile(rf"^\.param\s+{re.escape(parameter)}\s*=.*$", re.M | re.I)
+        found = line.findall(text)
+        if len(found) != 1:
+            raise MarginError(f"{deck}: {len(found)} lines set {parameter}, not one")
+        text = line.sub(f".param {parameter}={edge:.10g}", text)
+    return text
+
+
+def stored_errors(path, cells):
+    """{cell: wrong stored levels} summed over both gmin passes of the sharing bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path}: no ngspice output")
+    counts = {cell: [] for cell in cells}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = STORED.fullmatch(line.strip())
+        if not match:
+            continue
+        cell, text = match.group(1), match.group(2).strip()
+        if cell not in counts:
+            raise MarginError(f"{path}:{number}: {cell} is not a cell of this bench")
+        try:
+            count = float(text)
+        except ValueError:
+            raise MarginError(f"{path}:{number}: stored level errors of {cell} are '{text}'") from None
+        if not (count >= 0 and count == int(count)):
+            raise MarginError(f"{path}:{number}: stored level errors of {cell} are {text}, not a count")
+        counts[cell].append(int(count))
+    for cell, found in counts.items():
+        if len(found) != len(GMIN_TAGS):
+            raise MarginError(f"{path}: {len(found)} stored level counts for {cell}, "
+                              f"not {len(GMIN_TAGS)}")
+    return {cell: sum(found) for cell, found in counts.items()}
+
+
+def read_slew_run(bench, log, cells):
+    """{cell: {"lost": message or None, "errors": count, quantity: (value, case, shift)}} of one run.
+
+    Only the sharing bench counts its wrong stored levels, and the others give a count of None.
+    """
+    lost, errors = {}, {}
+    if bench == "sharing":
+        errors = stored_errors(log, cells)
+        for cell, count in errors.items():
+            if count:
+                lost[cell] = f"{cell} stores {count} wrong levels"
+    results = figures(read_raw(log, cells, QUANTITIES[bench], lost))
+    found = {cell: {"lost": lost.get(cell), "errors": errors.get(cell)} for cell in cells}
+    for (cell, quantity), figure in results.items():
+        found[cell][quantity] = figure
+    return found
+
+
+def judge_slew(per_corner, rows, cells):
+    """{cell: (passed, reasons, worst)}; worst is {quantity: (value, corner)} over the corners.
+
+    per_corner is {corner: {cell: {"lost": [messages], quantity: (value, case, shift)}}}. A cell
+    passes when it keeps every level at every corner, no figure moves past the gmin limit, and the
+    worst corner of each figure meets its row.
+    """
+    verdicts = {}
+    for cell in cells:
+        reasons, worst = [], {}
+        for corner, results in per_corner.items():
+            found = results.get(cell)
+            if found is None:
+                raise MarginError(f"{corner} has no results for {cell}")
+            reasons += [f"{corner}: {message}" for message in found["lost"]]
+            for quantity in SLEW_ROWS:
+                if quantity not in found:
+                    if not found["lost"]:
+                        raise MarginError(f"{corner} has no {quantity} for {cell}")
+                    continue
+                value, _, shift = found[quantity]
+                if shift > GMIN_SHIFT_PCT:
+                    reasons.append(f"{corner}: {quantity} moves {shift:.3g}% between gmin 1e-15 and 1e-14")
+                if quantity not in worst or value > worst[quantity][0]:
+                    worst[quantity] = (value, corner)
+        for quantity in SLEW_ROWS:
+            limit = rows[(cell, quantity)]
+            if quantity in worst and worst[quantity][0] > limit:
+                value, corner = worst[quantity]
+                reasons.append(f"{quantity} is {value:.4g} at {corner}, past {limit:g}")
+        verdicts[cell] = (not reasons, reasons, worst)
+    return verdicts
+
+
+def slew_trial(slews, netlist, folder, cells, rows, corners=SLEW_CORNERS, benches=SLEW_BENCHES,
+               workers=SLEW_WORKERS, run=None, out=None):
+    """Run the benches at every corner with each cell's clock slew, {cell: ns}; judge_slew's verdicts."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    out = out or sys.stdout
+    run = run or run_deck
+    folder = Path(folder)
+    edges = {}
+    for cell in cells:
+        if cell not in EDGE_PARAMETERS:
+            raise MarginError(f"no clock edge parameter for {cell}")
+        edges[EDGE_PARAMETERS[cell]] = slews[cell] / RAMP_SHARE * 1e-9
+
+    # compose every run, the long sharing runs first
+    headers = {process: corner_header(process, vdd, temp) for process, vdd, temp in corners}
+    jobs = []
+    for bench, deck in benches.items():
+        for process in headers:
+            text = with_clock_edges(compose_deck(deck, headers[process], netlist), edges, deck)
+            jobs.append((process, bench, text, folder / process / bench))
+
+    def one(job):
+        process, bench, text, where = job
+        return process, bench, run(text, where)
+
+    # run them and read each log
+    per_corner = {process: {cell: {"lost": []} for cell in cells} for process in headers}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for process, bench, log in pool.map(one, jobs):
+            for cell, found in read_slew_run(bench, log, cells).items():
+                lost, errors = found.pop("lost"), found.pop("errors")
+                per_corner[process][cell]["lost"] += [lost] if lost else []
+                if errors is not None:
+                    per_corner[process][cell]["errors"] = errors
+                per_corner[process][cell].update(found)
+
+    # print each corner's figures, then the verdicts
+    for process, results in per_corner.items():
+        for cell in cells:
+            found = results[cell]
+            parts = [f"slew: {cell} at {slews[cell]:g} ns, {process}"]
+            if "droop_pct" in found:
+                value, case, _ = found["droop_pct"]
+                parts.append(f"sharing {value:.4g}% ({case})")
+            if "fmin_khz" in found:
+                parts.append(f"fmin {found['fmin_khz'][0]:.4g} kHz")
+            parts.append(f"stored errors {found.get('errors', 'none counted')}")
+            parts += found["lost"]
+            print(", ".join(parts), file=out, flush=True)
+    verdicts = judge_slew(per_corner, rows, cells)
+    for cell, (passed, reasons, _) in verdicts.items():
+        print(f"slew: {cell} at {slews[cell]:g} ns " + ("passes" if passed else "fails: " + "; ".join(reasons)),
+              file=out, flush=True)
+    return verdicts
+
+
+def grid_index(value, step):
+    index = round(value / step)
+    if index <= 0 or abs(index * step - value) > 1e-9:
+        raise MarginError(f"{value:g} ns is not a positive multiple of {step:g} ns")
+    return index
+
+
+def find_slew_limits(trial, cells, low=SLEW_RANGE_NS[0], high=SLEW_RANGE_NS[1], step=SLEW_STEP_NS,
+                     count=SLEW_TRIALS, out=None):
+    """{cell: largest passing slew} on a grid of step ns, and {cell: {slew: passed}}.
+
+    trial({cell: slew}) runs every cell at its own slew in ns and gives {cell: passed}. Each
+    cell's bracket is halved in log slew on the grid, and an end of the range is tried only when
+    the bracket reaches it. A cell whose limit is found runs at that limit until the others are
+    found, and those results are not used. The search fails after count trials, and when a cell
+    fails at the bottom of the range.
+    """
+    out = out or sys.stdout
+    bottom, top = grid_index(low, step), grid_index(high, step)
+    if bottom >= top:
+        raise MarginError(f"the range {low:g} to {high:g} ns is empty")
+    brackets = {cell: [bottom, top] for cell in cells}
+    tried = {cell: {} for cell in cells}
+
+    def wanted(cell):
+        lower, upper = brackets[cell]
+        if upper - lower > 1:
+            return min(max(round(math.sqrt(lower * upper)), lower + 1), upper - 1)
+        return next((index for index in (lower, upper) if index not in tried[cell]), None)
+
+    trials = 0
+    while True:
+        points = {cell: wanted(cell) for cell in cells}
+        open_cells = [cell for cell in cells if points[cell] is not None]
+        if not open_cells:
+            break
+        if trials == count:
+            brackets_left = ", ".join(f"{cell} {brackets[cell][0] * step:g} to {brackets[cell][1] * step:g} ns"
+                                      for cell in open_cells)
+            raise MarginError(f"no limit after {count} trials ({brackets_left})")
+
+        # run every open cell at its next point and every found cell at its limit
+        indices = {cell: brackets[cell][0] if points[cell] is None else points[cell] for cell in cells}
+        slews = {cell: round(index * step, 9) for cell, index in indices.items()}
+        trials += 1
+        print(f"slew: trial {trials}, " + ", ".join(f"{cell} at {slews[cell]:g} ns" for cell in cells),
+              file=out, flush=True)
+        passed = trial(slews)
+        if set(passed) != set(cells):
+            raise MarginError(f"trial {trials} judged {sorted(passed)}, not {sorted(cells)}")
+
+        # narrow each open cell's bracket
+        for cell in open_cells:
+            index = indices[cell]
+            tried[cell][index] = bool(passed[cell])
+            if passed[cell]:
+                brackets[cell][0] = index
+            elif index == bottom:
+                raise MarginError(f"{cell} fails at {slews[cell]:g} ns, the bottom of the range")
+            else:
+                brackets[cell][1] = index
+
+    limits = {cell: round(brackets[cell][0] * step, 9) for cell in cells}
+    history = {cell: {round(index * step, 9): result for index, result in sorted(tried[cell].items())}
+               for cell in cells}
+    return limits, history
+
+
+def report_slew(limits, history, high=SLEW_RANGE_NS[1], out=None):
+    """Print each cell's limit and the trials that set it."""
+    out = out or sys.stdout
+    for cell, limit in limits.items():
+        passes = [slew for slew, passed in history[cell].items() if passed]
+        fails = [slew for slew, passed in history[cell].items() if not passed]
+        how = f"passes at {', '.join(f'{slew:g}' for slew in passes)} ns"
+        if fails:
+            how += f" and fails at {', '.join(f'{slew:g}' for slew in fails)} ns"
+        if limit >= high:
+            how += f", so {high:g} ns, the top of the range, is a lower bound"
+        print(f"slew: {cell} {how}", file=out)
+        print(f"{cell}_clk_max_transition_ns = {limit:g}", file=out, flush=True)
+
+
+def run_slew(args, out=None):
+    """The slew command: join the netlists, read the rows, search, print."""
+    import time
+
+    out = out or sys.stdout
+    folder = Path(args.folder)
+    if args.netlist:
+        netlist = Path(args.netlist)
+    else:
+        netlist = folder / "cells.spice"
+        parts = []
+        for cell in args.cells:
+            path = Path(args.extracted) / f"{cell}.spice"
+            if not path.is_file():
+                raise MarginError(f"{path}: no such netlist")
+            parts.append(path.read_text())
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist.write_text("\n".join(parts))
+    rows = slew_rows(args.limits, args.cells)
+    start = time.monotonic()
+
+    def trial(slews):
+        where = folder / ("slew_" + "_".join(f"{slews[cell]:g}" for cell in args.cells))
+        verdicts = slew_trial(slews, netlist, where, args.cells, rows, workers=args.workers, out=out)
+        print(f"slew: trial done after {time.monotonic() - start:.0f} s", file=out, flush=True)
+        return {cell: verdict[0] for cell, verdict in verdicts.items()}
+
+    limits, history = find_slew_limits(trial, args.cells, args.low, args.high, SLEW_STEP_NS, args.trials, out)
+    report_slew(limits, history, args.high, out)
+
+
 def main(argv=None):
     import argparse
 
@@ -250,6 +570,16 @@ def main(argv=None):
     leaky.add_argument("--netlist", help="the cells (default $SIGNOFF_NETLIST)")
     leaky.add_argument("--folder", help="the run folder (default $SIGNOFF_DIR)")
     leaky.add_argument("--cells", nargs="+", default=list(CELLS))
+    slew = commands.add_parser("slew", help="largest CLK slew at which each flop meets its margin rows")
+    slew.add_argument("--netlist", help="the cells in one file (default: each cell's netlist in --extracted)")
+    slew.add_argument("--extracted", default="build/extracted")
+    slew.add_argument("--folder", default="build/slew")
+    slew.add_argument("--limits", default=SLEW_LIMITS)
+    slew.add_argument("--cells", nargs="+", default=list(CELLS))
+    slew.add_argument("--low", type=float, default=SLEW_RANGE_NS[0], help="ns")
+    slew.add_argument("--high", type=float, default=SLEW_RANGE_NS[1], help="ns")
+    slew.add_argument("--trials", type=int, default=SLEW_TRIALS)
+    slew.add_argument("--workers", type=int, default=SLEW_WORKERS)
     args = parser.parse_args(argv)
 
     # A figure past the gmin limit is left out, and its printed shift fails its own
@@ -258,6 +588,8 @@ def main(argv=None):
         if args.command == "post":
             log = args.log or environment("SIGNOFF_DIR") + "/run.log"
             report(figures(read_raw(log, args.cells, QUANTITIES[args.bench])))
+        elif args.command == "slew":
+            run_slew(args)
         else:
             netlist = args.netlist or environment("SIGNOFF_NETLIST")
             folder = args.folder or environment("SIGNOFF_DIR")
