@@ -11,13 +11,13 @@ module uf_tspc_dffr_1 (CLK, D, RESET_B, Q);
     else IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.414, 0.476);
-    (negedge RESET_B => (Q : 1'b0)) = 0.390;
-    $setuphold(posedge CLK, posedge D, 0.067, 0.096);
-    $setuphold(posedge CLK, negedge D, 0.410, -0.209);
-    $recrem(posedge RESET_B, posedge CLK, 0.054, 0.015);
-    $width(posedge CLK, 0.185);
-    $width(negedge CLK, 0.159);
-    $width(negedge RESET_B, 0.229);
+    (posedge CLK => (Q +: D)) = (0.541, 0.527);
+    (negedge RESET_B => (Q : 1'b0)) = 0.397;
+    $setuphold(posedge CLK, posedge D, 0.034, 0.149);
+    $setuphold(posedge CLK, negedge D, 0.299, -0.143);
+    $recrem(posedge RESET_B, posedge CLK, 0.039, 0.040);
+    $width(posedge CLK, 0.470);
+    $width(negedge CLK, 0.148);
+    $width(negedge RESET_B, 0.199);
   endspecify
 endmodule

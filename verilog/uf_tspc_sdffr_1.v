@@ -13,17 +13,17 @@ module uf_tspc_sdffr_1 (CLK, D, RESET_B, SE, SI, Q);
     else IQ <= (SE & SI) | (~SE & D);
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: (SE & SI) | (~SE & D))) = (0.425, 0.496);
-    (negedge RESET_B => (Q : 1'b0)) = 0.407;
-    $setuphold(posedge CLK, posedge D, 0.476, -0.302);
-    $setuphold(posedge CLK, negedge D, 0.789, -0.588);
-    $setuphold(posedge CLK, posedge SE, 0.925, -0.207);
-    $setuphold(posedge CLK, negedge SE, 0.737, -0.421);
-    $setuphold(posedge CLK, posedge SI, 0.387, -0.213);
-    $setuphold(posedge CLK, negedge SI, 0.759, -0.565);
-    $recrem(posedge RESET_B, posedge CLK, 0.094, -0.020);
-    $width(posedge CLK, 0.201);
-    $width(negedge CLK, 0.168);
-    $width(negedge RESET_B, 0.230);
+    (posedge CLK => (Q +: (SE & SI) | (~SE & D))) = (0.587, 0.551);
+    (negedge RESET_B => (Q : 1'b0)) = 0.419;
+    $setuphold(posedge CLK, posedge D, 0.447, -0.266);
+    $setuphold(posedge CLK, negedge D, 0.668, -0.513);
+    $setuphold(posedge CLK, posedge SE, 0.801, -0.162);
+    $setuphold(posedge CLK, negedge SE, 0.601, -0.388);
+    $setuphold(posedge CLK, posedge SI, 0.351, -0.169);
+    $setuphold(posedge CLK, negedge SI, 0.630, -0.478);
+    $recrem(posedge RESET_B, posedge CLK, 0.073, 0.019);
+    $width(posedge CLK, 0.520);
+    $width(negedge CLK, 0.151);
+    $width(negedge RESET_B, 0.223);
   endspecify
 endmodule
