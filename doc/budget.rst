@@ -1,6 +1,154 @@
 Run times
 =========
 
+Budgets are measured on 2 cores. Use ``.ci/budget.sh``, which clones the
+repository at a commit into a scratch folder, lays a read-only copy of
+shared/ beside it as CI does, and runs ``bash .ci/run`` with an empty HOME,
+``CI=true`` and no standard input, held to two processors with ``taskset``
+(``nproc`` then prints 2)::
+
+    .ci/budget.sh ../shared 0,1 HEAD
+
+It prints the part times that the run reports and leaves the whole log in the
+scratch folder.
+
+CI run after the model cut and the cheaper searches
+---------------------------------------------------
+
+The run of commit 96c37c7 on 2026-12-20, made with ``.ci/budget.sh`` on
+processors 0 and 1 of the 8-core machine while other work ran on the other
+six, ended with status 0 and SIGNOFF OPEN. The times are those that the
+script, the characteriser, the flow, pytest and the Makefile print.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - item
+     - measured
+     - budget
+     - before (05577a1)
+   * - ``.ci/run``, whole (the ``make test`` time that it prints)
+     - 2,974 s
+     - 45 minutes
+     - 6,154 s
+   * - venv, build and extraction
+     - about 150 s
+     -
+     -
+   * - characterisation of the nine timed cells at tt and ss (106 tables,
+       2 workers)
+     - 1,185 s
+     - 15 minutes
+     - 3,735 s
+   * - the PRBS block through the flow (``block/flow.sh``)
+     - 78 s
+     - 5 minutes
+     - 57 s
+   * - unit tests (pytest, 651 tests)
+     - 190 s
+     - 5 minutes
+     - 778 s
+   * - ``signoff run signoff/utfold.toml``, whole, with the six fault reruns
+     - 1,336 s
+     - 20 minutes
+     - 1,482 s
+   * - tests after ``signoff run`` (16 tests)
+     - 37 s
+     -
+     -
+
+The unit tests and the block meet their budgets. The whole run, the
+characterisation and ``signoff run`` do not, and they stand in
+``signoff/pending`` with these figures.
+
+Within ``signoff run`` the checks took, each as signoff prints it: arcs
+774 s, spec 884 s, logic 500 s and faults 450 s, with the others under 2
+minutes. The leaky command ran once: signoff's output folder holds only
+``spec/leaky/tt``, with the command's sf and fs runs under it, where before
+the command ran once in each corner's folder (521 s each on 2 cores). The
+spec check's notes in the run log name it as the one command that simulates
+no corner.
+
+The characterisation's 2,360 worker-seconds split by cell and by table kind
+as follows, from the times that it prints for each table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - part
+     - worker-seconds
+     - share
+   * - uf_tspc_sdffr_1
+     - 1,514
+     - 64%
+   * - uf_tspc_dffr_1
+     - 329
+     - 14%
+   * - uf_xor2_1
+     - 233
+     - 10%
+   * - the other six cells
+     - 284
+     - 12%
+   * - hold tables
+     - 548
+     - 23%
+   * - combinational arcs
+     - 504
+     - 21%
+   * - setup tables
+     - 455
+     - 19%
+   * - flop pin power and leakage
+     - 403
+     - 17%
+   * - clear, pulse, recovery, removal and clock-to-Q tables
+     - 437
+     - 19%
+
+The hold tables cost most because several of them need the 5 us tail on
+every sample: Q keeps its level in the short transient and loses it later in
+the phase (finding S1 of :doc:`design_review`), so their searches go on with
+the tail. The combinational arcs run at ngspice's default largest step, which
+is the 1 ps print step. A 2 ps step would save about 40% of them, but it
+moved one internal energy of uf_xor2_1 at ss by 0.9%, more than the 0.5% that
+the change of method allowed, so it was not taken. The clock-to-Q, clear and
+pin runs keep a 20 ps largest step throughout, because small steps only
+around the edges moved a transition by 2 ps and an energy by 1.6%.
+
+Each flop was also characterised alone at tt and ss on processors 0 and 1,
+with ``python -m utfold characterise NAME --jobs 2`` at commit 96c37c7, timed
+as a whole process with ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - flop
+     - wall
+     - CPU
+     - budget once the tables are 3 by 3
+   * - uf_tspc_dffr_1 (14 transistors, 24 tables)
+     - 153 s
+     - 285 s
+     - 1 minute
+   * - uf_tspc_sdffr_1 (26 transistors, 48 tables)
+     - 806 s
+     - 1,392 s
+     - 2.5 minutes
+
+At commit 05577a1, before the change, uf_tspc_dffr_1 took 509 s alone and
+uf_tspc_sdffr_1 about
+48 minutes. Both are still over the budgets that the 3 by 3 tables must meet.
+The scan flop's last table, its pin power and leakage at ss (about 200 s),
+runs alone on one worker at the end, so its two workers are busy for only 1.7
+of the 2 cores on average.
+
+Earlier runs
+------------
+
 Budgets are measured on 2 cores. The CI run below is one ``bash .ci/run`` on
 a fresh clone of commit 3f43be4 on 2026-12-20, with an empty HOME, a clean
 environment, a copy of shared/ beside the clone, and the process held to two

@@ -844,13 +844,13 @@ own models, but its enable waits (R1 and T1). The characteriser's leakage
 runs use gmin 1e-15, but the margin benches wait (R3). The faults check
 applies the planted clock-cost fault to both flops, and on uf_tspc_sdffr_1
 it is a listed miss (R4). Every CI run characterises both flops with
-one-dimensional tables and the bounded search, but the 2-worker times were
-measured outside CI, and with the scan flop the library no longer fits
-15 minutes on 2 cores (R5). No 2-core time of the block through the flow
+one-dimensional tables and the bounded search. The 2-worker times were
+measured outside CI with ``.ci/budget.sh``, and with the scan flop the library
+still takes 1,185 s on 2 cores against 15 minutes (R5, U2). No 2-core time of the block through the flow
 has been taken either. The flops' D pins have not yet replaced the stand-in
 load on uf_xor2_1, listed as ``plan:xor-d-pin`` (m2). Two runs are held
-identical for one flop table and for the Liberty of uf_inv_1, not for a
-whole Liberty file with a flop (m3). The characteriser clocks in a known
+identical for two flop tables on 1 and 2 workers and for the Liberty of
+uf_inv_1, not for a whole Liberty file with a flop (m3, U3). The characteriser clocks in a known
 level and settles its leakage, but the margin benches wait, and signoff's DC
 leakage of one clock-low state of each flop stands in the pending list (m5).
 R6, m7, S2, S3, S5 and T4, and the double-height cell of S4, wait entirely
