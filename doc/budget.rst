@@ -140,8 +140,7 @@ as a whole process with ``/usr/bin/time``.
      - 2.5 minutes
 
 At commit 05577a1, before the change, uf_tspc_dffr_1 took 509 s alone and
-uf_tspc_sdffr_1 about
-48 minutes. Both are still over the budgets that the 3 by 3 tables must meet.
+uf_tspc_sdffr_1 about 48 minutes. Both are still over the budgets that the 3 by 3 tables must meet.
 The scan flop's last table, its pin power and leakage at ss (about 200 s),
 runs alone on one worker at the end, so its two workers are busy for only 1.7
 of the 2 cores on average.
