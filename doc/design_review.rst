@@ -770,11 +770,15 @@ part and the clock-routing part.
      - The fix is chosen by the clock-pin capacitance that it adds, then by
        area, with loading qn first and widening the clocked XN4 last. The
        clock rows are recorded again after it.
-     - The TSPC core repair part. Until it is built, the sharing rows of
-       both flops stand in the pending list as listed misses
-       (``utfold:spec:tspc_dffr_1_sharing*`` and
-       ``utfold:spec:tspc_sdffr_1_sharing*``), and the finding as
-       ``review:U1``.
+     - The TSPC core repair. ``benches/sizing/tspc_dffr_qn_race.sp``
+       compared the fixes on the schematic at tt and sf, and the sharing
+       bench of ``signoff sim`` compared the output inverter at 2.5, 3 and 4
+       times its first width on the extracted cells (:doc:`cells`, The
+       stage-3 race and the clock slew limit). Both flops take it at four
+       times, with no clocked device widened, and their sharing rows are
+       judged by every ``signoff run`` at tt, ss and the leaky corners. The
+       larger inverter takes uf_tspc_sdffr_1 past its area row and its
+       energy row at activity 1, and both stand in the pending list.
    * - U2
      - With model loading and the tail removed, about 95% of a constraint
        sample is its short transient, with 20 ps forced steps across every
