@@ -9,8 +9,8 @@ The library built with it today holds these cells.
 | uf_inv_1, uf_inv_2, uf_inv_4 | inverter, Y = !A | 1.44, 2.40, 4.32 um |
 | uf_buf_1, uf_buf_4 | buffer, Y = A (uf_buf_4 is also the clock-tree buffer) | 2.40, 5.28 um |
 | uf_xor2_1 | pass-transistor XOR, Y = A ^ B | 4.32 um |
-| uf_tspc_dffr_1 | TSPC D flip-flop, rising edge, asynchronous active-low reset | 9.12 um |
-| uf_tspc_sdffr_1 | mux-D scan version of uf_tspc_dffr_1 (SE, SI) | 17.76 um |
+| uf_tspc_dffr_1 | TSPC D flip-flop, rising edge, asynchronous active-low reset | 12.00 um |
+| uf_tspc_sdffr_1 | mux-D scan version of uf_tspc_dffr_1 (SE, SI) | 20.64 um |
 | uf_tie_1 | tie-high (HI) and tie-low (LO) outputs | 2.40 um |
 | uf_tap_1 | well and substrate tap for the tapless cells | 0.96 um |
 | uf_fill_1, uf_fill_2, uf_fill_4, uf_fill_8 | fill | 0.48 to 3.84 um |
