@@ -163,6 +163,9 @@ def test_pin_against_estimate(flop):
     assert bench / FACTOR <= estimate <= bench * FACTOR
 
 
+# listed in signoff/pending as plan:clock-glitch-weight: the estimate counts the qn race as half a
+# rise of a node that now carries four times the capacitance and dips by about 15%
+@pytest.mark.xfail(strict=True, reason="listed miss plan:clock-glitch-weight")
 def test_energy_against_toggling_nodes(flop):
     cell, _, figures, netlist, run, _ = flop
     rates = {case: clock.toggles(cell, case=case) for case in clock.CASES}

@@ -146,7 +146,9 @@ def qn_capacitance(netlist):
         if gate == "qn":
             assert "Q" in (drain, source), f"{name} has its gate on qn but does not drive Q"
             gates[f"{name} ({kind(model)}, gate qn)"] = gate_capacitance(model, params)
-    assert len(gates) == 2, f"qn drives {len(gates)} gates, not the two of XP7 and XN7"
+    kinds = sorted({label.split("(")[1].split(",")[0] for label in gates})
+    assert kinds == ["nfet", "pfet"], f"qn drives the gates of {', '.join(kinds) or 'nothing'}, " \
+        f"not the output inverter's nfet and pfet fingers"
 
     # drain and source junctions on qn
     expressions = kit_expressions()

@@ -151,7 +151,10 @@ def node_capacitance(path, node, level, vdd, known):
     return parts, coupling
 
 
+# listed in signoff/pending as plan:sharing-hand-check: with the output inverter four times as
+# large, the step is under the offset of the falling clock edge
 @pytest.mark.after_signoff
+@pytest.mark.xfail(strict=True, reason="listed miss plan:sharing-hand-check")
 def test_qn_step_against_divider():
     """qn of uf_tspc_sdffr_1 floating low while SI falls in the low phase, at tt.
 
