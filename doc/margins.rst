@@ -170,9 +170,13 @@ figures of each corner followed by the worse of the two.
 Results
 -------
 
-Every figure below comes from the ``signoff run`` of the CI run of commit
-730a78b on 2026-12-20 (8 cores), on the extracted cells. The sf and fs
-columns come from the same run's leaky command.
+Every figure below comes from ``signoff run --only arcs,spec`` on the cells
+with the output inverter four times as large and the slow clock edges at
+each flop's CLK max_transition (0.95 and 1.2 ns), run on 2026-12-20 on
+8 cores before the merge of the TSPC core repair, on the extracted cells.
+The sf and fs columns come from the same run's leaky command. The figures of
+the cells as first drawn are in :doc:`cells` (The stage-3 race and the clock
+slew limit).
 
 .. list-table::
    :header-rows: 1
@@ -186,33 +190,33 @@ columns come from the same run's leaky command.
      - limit
      - row
    * - uf_tspc_dffr_1 lowest frequency (kHz)
-     - 0.220
-     - 2.131
-     - 42.32
-     - 15.04
+     - 0.167
+     - 2.215
+     - 45.28
+     - 19.15
      - 100
      - met
    * - uf_tspc_sdffr_1 lowest frequency (kHz)
-     - 0.157
-     - 2.417
-     - 42.32
-     - 11.03
+     - 0.176
+     - 2.303
+     - 47.07
+     - 15.78
      - 100
      - met
    * - uf_tspc_dffr_1 droop (% of VDD)
-     - 29.93
-     - 29.21
-     - 31.73
-     - 28.02
+     - 15.76
+     - 14.42
+     - 19.27
+     - 16.16
      - 20
-     - missed
+     - met
    * - uf_tspc_sdffr_1 droop (% of VDD)
-     - 32.02
-     - 31.33
-     - 33.01
-     - 29.20
+     - 14.81
+     - 12.95
+     - 19.42
+     - 15.70
      - 20
-     - missed
+     - met
    * - uf_tspc_dffr_1 leakage (pA)
      - 3.58
      - 39.42
@@ -229,16 +233,16 @@ columns come from the same run's leaky command.
      - met at tt and ss
    * - uf_tspc_dffr_1 stop time (us)
      - 1000 or more
-     - 236.5
-     - 11.79
-     - 35.99
+     - 241.2
+     - 11.49
+     - 28.00
      - 5 at least
      - met
    * - uf_tspc_sdffr_1 stop time (us)
      - 1000 or more
-     - 244.9
-     - 11.80
-     - 51.32
+     - 229.0
+     - 10.97
+     - 37.32
      - 5 at least
      - met
 
@@ -248,8 +252,8 @@ The leakage at sf is printed but has no row. No figure moved by more than
 0.98% between gmin 1e-15 and 1e-14.
 
 The lowest frequency and the stop time agree. At sf, a phase at the lowest
-frequency of uf_tspc_dffr_1 lasts 11.82 us, against its shortest stop of
-11.79 us (clock high, 1 stored, y leaking through XN3).
+frequency of uf_tspc_dffr_1 (45.28 kHz) lasts 11.04 us, against its shortest
+stop of 11.49 us (clock high, 1 stored, y leaking through XN3).
 
 Longest clock stop
 ~~~~~~~~~~~~~~~~~~
@@ -272,31 +276,30 @@ longer.
      - 1 ms or more
      - no case lost its bit in the 1 ms window
    * - ss, 3.0 V, 100 C
-     - 236.5 us
-     - 244.9 us
+     - 241.2 us
+     - 229.0 us
      - clock high, 1 stored (y leaks through XN3)
    * - sf, 3.6 V, 100 C
-     - 11.79 us
-     - 11.80 us
+     - 11.49 us
+     - 10.97 us
      - clock high, 1 stored, D held
    * - fs, 3.6 V, 100 C
-     - 35.99 us
-     - 51.32 us
+     - 28.00 us
+     - 37.32 us
      - clock high, 1 stored, D moved (x floats low and leaks up)
 
 Droop of qn at a capture of 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The droop rows are missed at every corner, and the misses stand in
-signoff/pending. The worst excursion is qn's dip at a rising edge that
-captures 0 after a stored 0. y is still high from its precharge when XN5
-turns on, so qn shares its charge with qn_down and then discharges through
-XN5 and XN6 until y has fallen. It is the race between the second and third
-stages, and it recovers through XP5 within the same high phase. Every other
-node of uf_tspc_dffr_1 moves by at most 7.41% of VDD at any corner. In
-uf_tspc_sdffr_1, x also droops by up to 16.44% (sf) when y falls, because the
-layout puts 0.70 fF of wiring between x and y, against 0.13 fF in
-uf_tspc_dffr_1. The cells have not been resized for either.
+The worst excursion of both flops is qn's dip at a rising edge that captures
+0 after a stored 0. y is still high from its precharge when XN5 turns on, so
+qn shares its charge with qn_down and then discharges through XN5 and XN6
+until y has fallen. It is the race between the second and third stages, and
+it recovers through XP5 within the same high phase. With the output inverter
+at one finger it reached 29.9% to 33.0% of VDD and missed the droop rows at
+every corner. With the inverter four times as large it is at most 19.42%
+(sf), and a slower clock edge lengthens it, which is what sets each flop's
+CLK max_transition.
 
 Largest clock slew
 ------------------
