@@ -446,3 +446,44 @@ configuration with these two rows and one fault entry for each passed both
 rows and failed both fault entries, because no item went from pass to fail
 (2026-12-20, 01:17 UTC). The clock cost must be improved until the patched
 scan flop rises by more than the spread between corners.
+
+After the TSPC core repair
+--------------------------
+
+The TSPC core repair made the output inverter of both flops four times as
+large (:doc:`cells`, The stage-3 race and the clock slew limit), so both
+flops were ordered and routed afresh, and the tables above describe the
+cells as first drawn. The clock-pin rows were recorded again from the
+clock bench on the resized cells at tt, plus 2%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure at tt
+     - clock-aware
+     - both weights at zero
+     - row
+   * - uf_tspc_dffr_1 clock pin, activity 0 (fF)
+     - 4.004
+     - 4.005
+     - 4.084
+   * - uf_tspc_dffr_1 clock pin, activity 1 (fF)
+     - 3.814
+     - 3.812
+     - 3.890
+   * - uf_tspc_sdffr_1 clock pin, activity 0 (fF)
+     - 3.507
+     - 3.783
+     - 3.577
+   * - uf_tspc_sdffr_1 clock pin, activity 1 (fF)
+     - 3.409
+     - 3.639
+     - 3.477
+
+The figures with both weights at zero come from the faults check of a
+``signoff run --only faults`` on the resized cells on 2026-12-20. The
+planted fault is now caught on the scan flop and missed on uf_tspc_dffr_1,
+whose clock-blind layout measures within 0.002 fF of the clock-aware one.
+The miss stands in signoff/pending as ``utfold:faults:drop_clock_cost_dffr_*``,
+and the clock-routing part is to make the figure rise again.
