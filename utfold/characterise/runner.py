@@ -104,16 +104,21 @@ class Stimulus:
         return [f"alter @vin_{pin.lower()}[pwl] = [ {self.pwl(pin)} ]" for pin in self.points]
 
 
-def grid_source(windows):
-    """A dummy source whose corners are breakpoints every GRID_STEP inside the windows."""
+def merged_windows(windows):
+    """Windows from time 0 on, with those that overlap joined."""
     merged = []
     for start, end in sorted((max(start, 0.0), end) for start, end in windows):
         if merged and start <= merged[-1][1]:
             merged[-1][1] = max(merged[-1][1], end)
         else:
             merged.append([start, end])
+    return merged
+
+
+def grid_source(windows):
+    """A dummy source whose corners are breakpoints every GRID_STEP inside the windows."""
     times = [0.0]
-    for start, end in merged:
+    for start, end in merged_windows(windows):
         count = int(math.ceil((end - start) / GRID_STEP))
         times += [start + index * GRID_STEP for index in range(count + 1)]
     times = sorted(set(round(time, 15) for time in times))
@@ -141,12 +146,7 @@ def grid_commands(windows, count=GRIDS):
 
     A pulse of equal rise, width and fall with a period of four steps has a corner every step.
     """
-    merged = []
-    for start, end in sorted((max(start, 0.0), end) for start, end in windows):
-        if merged and start <= merged[-1][1]:
-            merged[-1][1] = max(merged[-1][1], end)
-        else:
-            merged.append([start, end])
+    merged = merged_windows(windows)
     if len(merged) > count:
         raise UtfoldError(f"{len(merged)} separate edge windows, more than the {count} grid sources")
     commands = []
