@@ -145,6 +145,25 @@ The scan flop's last table, its pin power and leakage at ss (about 200 s),
 runs alone on one worker at the end, so its two workers are busy for only 1.7
 of the 2 cores on average.
 
+After the TSPC core repair
+--------------------------
+
+The TSPC core repair (larger output inverters, each flop's slow clock edge at
+its CLK max_transition in the sharing and hold benches) was not timed on 2
+cores. Its Liberty took 345 s on 8 workers, against 466 s for the same nine
+cells before it, both on the shared 8-core machine while other work ran. The
+flop tables now end at 0.95 and 1.2 ns, and the longest table is queued
+first. A ``signoff run --only faults``
+of the resized cells took 1,159 s on 8 cores, most of it the clean reruns of
+the margin benches, which run one at a time, so the 2-core ``signoff run`` is
+likely to be longer than the 1,336 s above.
+
+The CI run of commit b707f29, the first with the repair, was made with
+``.ci/budget.sh`` on all 8 processors on 2026-12-20. It ended with status 0
+and SIGNOFF OPEN after 1,300 s: characterisation 299.5 s on 8 workers, the
+block 77 s, the unit tests 189 s, ``signoff run`` 596 s (faults 268 s) and
+the tests after it 36 s.
+
 Earlier runs
 ------------
 
