@@ -168,8 +168,9 @@ leakage included, are made differently, as the Flops section describes.
      - from 20% to 80% of the output swing
    * - ``rise_power``, ``fall_power``
      - internal energy of each output edge, drawn from VPWR and VPB over the
-       edge's window, less leakage and, on a rising output, less the part of
-       the load's C times VDD squared that they give
+       edge's window, less the leakage of the input state that the edge
+       enters over that window and, on a rising output, less the load's C
+       times VDD squared
    * - ``rise_capacitance``, ``fall_capacitance``
      - charge over swing, the charge that the input's source gives on a
        rising or a falling ramp divided by VDD, the largest over the side
@@ -187,10 +188,20 @@ leakage included, are made differently, as the Flops section describes.
    * - ``function``
      - from ``library.toml``, with each binary operation in parentheses
 
-The leakage taken off the energy is the supply current at the end of the
-window times the window's length. A rising output's load charge is counted as
-the supplies' only where the input's source did not give it, which matters
-for an input that drives the output through a pass device.
+The leakage taken off a window's energy is the ``leakage_power`` of the
+state that the window holds, times the window's length. A current that still
+flows at the end of the window therefore stays in the edge's energy. A rise
+and a fall of one arc, plus C times VDD squared and each state's leakage over
+its window, add up to what VPWR and VPB give over the whole cycle.
+uf_xor2_1 entering ``A&B`` is the case where this matters (its section in
+:doc:`cells`).
+
+The load's C times VDD squared is taken off whole, because every input of the
+library's cells drives only gates and inner nodes, never an output. The
+characteriser refuses a cell in which an input reaches an output through
+transistor channels without crossing a supply (a transmission gate on the
+output, for example), because the supply currents alone can't tell how much
+of the load's charge that input gave.
 
 Leakage runs set gmin to 1e-15, because ngspice's default gmin across a
 junction passes more current than an off thick-oxide device leaks (finding R3
@@ -344,8 +355,9 @@ Tables
        1 and then captures 0, with D edges of 0.25 ns well before each clock
        edge.
    * - internal power of Q related to CLK
-     - the energy of each capturing edge, less leakage and, on the rising
-       output, less the load's charge, as for a combinational arc
+     - the energy of each capturing edge, less the supply current at the end
+       of its window times the window's length and, on the rising output,
+       less the load's C times VDD squared
    * - RESET_B to Q, ``clear``: ``cell_fall``, ``fall_transition``,
        ``fall_power``
      - the 5 by 5 grid of RESET_B slew and load, from a stored 1. Each point
@@ -1045,6 +1057,54 @@ tolerance, so that a swapped edge fails the test. The same file
 characterises uf_inv_1 twice, on 2 workers and on 1, and holds the two
 Liberty files byte-identical.
 
+``tests/test_energy_cycle.py`` holds the committed Liberty's energy of a
+positive-unate arc and of an arc that enters the XOR's ``A&B`` to the supplies
+over a whole cycle. Its decks in ``tests/cases/energy`` raise and lower one
+input of the extracted cell, each level held for one arc window, and
+integrate one source that feeds both VPWR and VPB. ``rise_power`` plus
+``fall_power``, plus C times VDD squared and each state's ``leakage_power``
+over its window, must be within 5% of that. Its run of 2026-12-21 on the
+committed files printed these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - arc
+     - corner
+     - point
+     - supplies
+     - Liberty
+   * - uf_buf_1 A
+     - tt
+     - 0.25 ns, 15 fF
+     - 263.5 fJ
+     - 263.5 fJ
+   * - uf_buf_1 A
+     - ss
+     - 0.25 ns, 15 fF
+     - 214.4 fJ
+     - 214.4 fJ
+   * - uf_xor2_1 B when A
+     - tt
+     - 0.25 ns, 15 fF
+     - 277.2 fJ
+     - 277.2 fJ
+   * - uf_xor2_1 B when A
+     - ss
+     - 0.25 ns, 15 fF
+     - 225.8 fJ
+     - 225.8 fJ
+   * - uf_xor2_1 B when A
+     - ss
+     - 2.5 ns, 150 fF
+     - 1,583.2 fJ
+     - 1,583.2 fJ
+
+The load's share at 15 fF is 163.4 fJ at tt and 135.0 fJ at ss, so an input
+charge counted as the load's (about 38 fJ for uf_buf_1) or a current of the
+edge taken off as leakage (about 58 fJ for uf_xor2_1 at tt) fails the test.
+
 ``tests/test_characterise.py`` garbles real logs from
 ``tests/cases/characterise`` in each way of the log row of the failure table
 and expects a message that names the log. It also runs the whole
@@ -1086,10 +1146,11 @@ all 60 tests in 59 s.
 Every test named here belongs to the unit tests, which ``make test`` runs in
 CI before ``signoff run``. The tests that extract or simulate need ngspice,
 signoff and the PDK, and fail rather than skip where one is missing. In CI
-the second simulations cover uf_inv_1 at tt and the setup of D falling on the
-schematic of uf_tspc_dffr_1 at tt. The comparisons of the Flops section were
-run outside CI. The other cells and the ss corner are compared with fresh
-simulations in CI only by signoff's arcs check, described in :doc:`signoff`,
+the second simulations cover uf_inv_1 at tt, the energy of uf_buf_1 and
+uf_xor2_1 at tt and ss, and the setup of D falling on the schematic of
+uf_tspc_dffr_1 at tt. The comparisons of the Flops section were run outside
+CI. The other cells and figures are compared with fresh simulations in CI
+only by signoff's arcs check, described in :doc:`signoff`,
 and in its run of 2026-12-19 that check did not compare the leakage states of
 uf_xor2_1 that its DC operating point loses.
 

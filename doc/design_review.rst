@@ -833,6 +833,24 @@ part and the clock-routing part.
        stands in the pending list as ``review:U5``, and the scan flop's
        removal miss as ``utfold:arcs:uf_tspc_sdffr_1/*/removal/*``.
 
+Faults found in the committed views
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 30 20
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - Liberty energy kept the input's gate charge on rising outputs and
+       dropped XMP3's current entering A&B: uf_buf_1 15% over, uf_xor2_1 21%
+       under a whole cycle at tt.
+     - Take off only C VDD^2 and the entered state's leakage.
+     - ``tests/test_energy_cycle.py``
+
 Coverage in CI
 --------------
 

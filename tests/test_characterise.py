@@ -9,12 +9,13 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import extracted_dir
+from conftest import extracted_cells, extracted_dir
 from utfold import characterise
 from utfold.characterise import combinational, runner
-from utfold.characterise.combinational import (arc_deck, arc_tables, load_from_supplies, static_deck,
-                                               static_tables)
-from utfold.characterise.targets import Job, Target, load_target, plan, read_corners, sensitised_arcs
+from utfold.characterise.combinational import (arc_deck, arc_tables, static_deck, static_tables,
+                                               window_state)
+from utfold.characterise.targets import (Job, Target, channel_nets, load_target, plan, read_corners,
+                                         sensitised_arcs)
 from utfold.liberty import Corner, greatest, parse_function
 from utfold.ngspice import read_log
 from utfold.netlist import UtfoldError
@@ -307,20 +308,48 @@ def test_charge_taken_is_refused():
         static_tables(job, result)
 
 
-@pytest.mark.parametrize("from_input, supplies", [
-    (-2e-15, 10e-15),  # an inverter's input takes charge back as the output rises
-    (4e-15, 6e-15),
-    (10e-15, 0.0),
-    (12e-15, 0.0),  # a pass input gives the load and its own gate
-])
-def test_load_from_supplies(from_input, supplies):
-    assert load_from_supplies(10e-15, from_input) == pytest.approx(supplies)
-
-
-def arc_point(settled_first, settled_second):
+def arc_point(settled_first, settled_second, supplied=(0.0, 0.0)):
+    """One grid point of an arc run; supplied is the charge that VPWR gives in each window."""
     return {"window": 5e-9, "d1": 1e-10, "d2": 2e-10, "s1": 3e-10, "s2": 4e-10,
-            "q1": 0.0, "w1": 0.0, "q2": 0.0, "w2": 0.0, "a1": 0.0, "a2": 0.0,
-            "i1": 0.0, "j1": 0.0, "i2": 0.0, "j2": 0.0, "y1": settled_first, "y2": settled_second}
+            "q1": -supplied[0], "w1": 0.0, "q2": -supplied[1], "w2": 0.0,
+            "y1": settled_first, "y2": settled_second}
+
+
+def one_point(point):
+    return {f"{runner._text(20e-12 / 0.6)},{runner._text(50e-15)}": point, "done": {}}
+
+
+# A rising Y takes the load's C VDD^2 off, and each window the leakage of the state it enters.
+# The two states leak unequally, so a swap of windows or of edges would show.
+@pytest.mark.parametrize("function, state, energies", [
+    ("A & B", (("B", 1),), {"rise_energy": 200e-15 - 3.3 * 3.3 * 50e-15 - 4e-11 * 5e-9,
+                            "fall_energy": 100e-15 - 3e-11 * 5e-9}),
+    ("!(A & B)", (("A", 1),), {"fall_energy": 200e-15 - 4e-11 * 5e-9,
+                               "rise_energy": 100e-15 - 3.3 * 3.3 * 50e-15 - 2e-11 * 5e-9}),
+])
+def test_energy_takes_the_load_and_the_entered_state_off(function, state, energies):
+    target = two_input(function)
+    related = "A" if state[0][0] == "B" else "B"
+    job = Job("arc", TT, target, related, "Y", state)
+    leakage = {"!A&!B": 1e-11, "!A&B": 2e-11, "A&!B": 3e-11, "A&B": 4e-11}
+    level = 3.3 if function == "A & B" else 0.0
+    point = arc_point(level, 3.3 - level, (200e-15 / 3.3, 100e-15 / 3.3))
+    arc = arc_tables(job, one_point(point), SLEWS, LOADS, leakage)
+    for name, value in energies.items():
+        print(f"{function} {related}: {name} {getattr(arc, name)[0][0]:.4g} J")
+        assert getattr(arc, name)[0][0] == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("side, related, level, state", [
+    ({"B": 1}, "A", 1, "A&B"), ({"B": 1}, "A", 0, "!A&B"), ({"A": 0}, "B", 1, "!A&B")])
+def test_window_state_in_pin_order(side, related, level, state):
+    assert window_state(two_input("A & B"), side, related, level) == state
+
+
+def test_arc_without_leakage_of_its_state_fails():
+    job = Job("arc", TT, inverter(), "A", "Y", ())
+    with pytest.raises(UtfoldError, match="no leakage of state A"):
+        arc_tables(job, one_point(arc_point(0.0, 3.3)), SLEWS, LOADS, {"!A": 1e-11})
 
 
 @pytest.mark.parametrize("first, second, error", [
@@ -331,14 +360,13 @@ def arc_point(settled_first, settled_second):
 ])
 def test_settled_output(first, second, error):
     job = Job("arc", TT, inverter(), "A", "Y", ())
-    label = f"{runner._text(20e-12 / 0.6)},{runner._text(50e-15)}"
-    result = {label: arc_point(first, second), "done": {}}
+    result, leakage = one_point(arc_point(first, second)), {"!A": 0.0, "A": 0.0}
     if error is None:
-        arc = arc_tables(job, result, SLEWS, LOADS)
+        arc = arc_tables(job, result, SLEWS, LOADS, leakage)
         assert arc.cell_fall == [[1e-10]] and arc.cell_rise == [[2e-10]]
     else:
         with pytest.raises(UtfoldError, match=re.escape(error)):
-            arc_tables(job, result, SLEWS, LOADS)
+            arc_tables(job, result, SLEWS, LOADS, leakage)
 
 
 def test_decks_run_one_thread():
@@ -347,3 +375,48 @@ def test_decks_run_one_thread():
         assert text.startswith("* utfold characterisation")
     assert ".option gmin=1e-15" in decks(inverter())["static"][1]
     assert "gmin" not in decks(inverter())["arc"][1]
+
+
+# inputs that reach an output through a channel
+
+PASS_CELL = """* pass cell
+.subckt pass A B VGND VNB VPB VPWR Y
+X0 Y B n1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
+X1 n1 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
+X2 Y n1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+.ends pass
+"""
+
+
+def pass_cell(tmp_path, netlist):
+    (tmp_path / "library.toml").write_text(
+        '[cell.pass]\nkind = "logic"\npins = { A = "input", B = "input", Y = "output" }\n'
+        'function = { Y = "A & B" }\n')
+    (tmp_path / "pass.spice").write_text(netlist)
+    (tmp_path / "pass.lef").write_text("MACRO pass\n  SIZE 1.44 BY 4.07 ;\nEND pass\n")
+    return load_target("pass", tmp_path, tmp_path, tmp_path)
+
+
+def test_channel_stops_at_supplies():
+    channels = [("Y", "n1"), ("n1", "VGND"), ("VGND", "A"), ("Y", "VPWR")]
+    assert channel_nets(channels, "Y") == {"Y", "n1", "VGND", "VPWR"}
+    assert channel_nets(list(reversed(channels)), "Y") == {"Y", "n1", "VGND", "VPWR"}
+
+
+@pytest.mark.parametrize("change, reaching", [
+    (("X1 n1 A VGND", "X1 n1 A VGND"), None),        # A on a gate, n1 through a channel to VGND
+    (("X1 n1 A VGND", "X1 n1 VGND A"), "A reach Y"),  # A through n1 to Y
+    (("X1 n1 A VGND", "X1 A VGND n1"), "A reach Y"),  # the same with drain and source swapped
+])
+def test_input_through_a_channel_to_the_output_is_refused(tmp_path, change, reaching):
+    netlist = PASS_CELL.replace(*change)
+    if reaching is None:
+        assert pass_cell(tmp_path, netlist).passing == ()
+    else:
+        with pytest.raises(UtfoldError, match=reaching):
+            pass_cell(tmp_path, netlist)
+
+
+def test_xor_inputs_reach_only_the_inner_node():
+    target = load_target("uf_xor2_1", ROOT / "cells", extracted_cells(("uf_xor2_1",)), ROOT / "lef")
+    assert target.passing == ("A", "B")

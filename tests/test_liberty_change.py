@@ -13,6 +13,11 @@ CORNERS = ("tt", "ss")
 # to the old files. At commit 4c758aa every cell, the flops included, was within the tolerances.
 UNCHANGED = ("uf_inv_1", "uf_inv_2", "uf_inv_4", "uf_buf_1", "uf_buf_4", "uf_xor2_1", "uf_tie_1")
 
+# The internal energy of these cells was mended after the change: the input's charge no longer
+# counts as the load's, and a window takes off the entered state's leakage, not the current at
+# its end. tests/test_energy_cycle.py holds their energy to the supplies' whole cycle.
+MENDED_ENERGY = ("uf_buf_1", "uf_buf_4", "uf_xor2_1")
+
 # constraints may move by the search's resolution, everything else by 0.5% or 1 ps
 CONSTRAINT_SHARE, CONSTRAINT_FLOOR = 0.01, 0.002
 OTHER_SHARE, TIME_FLOOR = 0.005, 0.001
@@ -96,10 +101,12 @@ def changes(before, after):
     return past, largest
 
 
-def only(found, cells=UNCHANGED):
-    """The values of the named cells."""
+def only(found, cells=UNCHANGED, mended=MENDED_ENERGY):
+    """The values of the named cells, less the internal energy of the mended ones."""
     return {key: value for key, value in found.items()
-            if any(f"/cell({cell})#" in key for cell in cells)}
+            if any(f"/cell({cell})#" in key for cell in cells)
+            and not any(f"/cell({cell})#" in key and "/internal_power()#" in key
+                        for cell in mended)}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -166,3 +173,12 @@ def test_value_in_one_file_only_fails():
     after = figures(LIBRARY.replace("      min_pulse_width_high : %s;\n", "") % ("0.1", "1.0"))
     with pytest.raises(ValueError, match="values in one file only"):
         changes(before, after)
+
+
+def test_only_the_mended_energy_is_left_out():
+    keys = ["library(l)#0/cell(uf_buf_1)#0/pin(Y)#0/internal_power()#0/rise_power(t)#0",
+            "library(l)#0/cell(uf_buf_1)#0/pin(Y)#0/timing()#0/cell_rise(t)#0",
+            "library(l)#0/cell(uf_inv_1)#0/pin(Y)#0/internal_power()#0/rise_power(t)#0",
+            "library(l)#0/cell(uf_tspc_dffr_1)#0/pin(Q)#0/timing()#0/cell_rise(t)#0"]
+    kept = only({key: ("other", [1.0]) for key in keys})
+    assert sorted(kept) == sorted(keys[1:3])

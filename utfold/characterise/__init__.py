@@ -143,18 +143,21 @@ def characterise(names, corners, slews=SLEWS, loads=LOADS, workers=None, out="bu
         arcs = {target.name: [] for target in targets}
         statics = {}
         flops = {target.name: {} for target in targets if target.flop}
-        for job, result in zip(jobs, results):
-            if job.corner != corner:
-                continue
+        done = [(job, result) for job, result in zip(jobs, results) if job.corner == corner]
+        for job, result in done:
             if job.cell and job.cell.flop:
                 flops[job.cell.name][(job.kind, job.related, job.edge, job.state)] = result
-            elif job.kind == "arc":
-                arcs[job.cell.name].append(arc_tables(job, result, slews, loads))
             elif job.kind == "static":
                 statics[job.cell.name] = static_tables(job, result)
-            else:
+            elif job.kind == "standin":
                 values = result["standin"]
                 standin = greatest([-values["rise"] / corner.vdd, values["fall"] / corner.vdd])
+
+        # arcs take each state's leakage off their windows
+        for job, result in done:
+            if job.kind == "arc":
+                leakage = dict(statics[job.cell.name][1])
+                arcs[job.cell.name].append(arc_tables(job, result, slews, loads, leakage))
         cells = []
         for target in targets:
             if target.flop:
@@ -175,8 +178,10 @@ def characterise(names, corners, slews=SLEWS, loads=LOADS, workers=None, out="bu
                   f"Corner {corner.name}: {corner.process} models of {MODELS}, "
                   f"{corner.vdd:g} V, {corner.temp:g} C, on the netlists of signoff extract."]
         notes = ["Delays at 50% of VDD, transitions from 20% to 80% of VDD, straight input ramps.",
-                 "Internal energy is drawn from VPWR and VPB, less leakage and, on a rising output, "
-                 "less the part of the load's C times VDD squared that they give.",
+                 "Internal energy is drawn from VPWR and VPB over each edge's window, less leakage "
+                 "and, on a rising output, less the load's C times VDD squared. A cell without a "
+                 "clock takes off the leakage of the state that the edge enters, a flop its supply "
+                 "current at the window's end.",
                  f"Leakage is the power of every source, inputs included, at gmin {LEAKAGE_GMIN:g}."]
         if flops:
             notes += flop_notes(slews, loads)

@@ -69,7 +69,7 @@ def arc_deck(job, slews, loads, models):
         "alterparam window = $&window",
         "reset",
         "alter cload = $load",
-        f"save v({pin}) v({out}) i(vvpwr) i(vvpb) i(vin_{pin})",
+        f"save v({pin}) v({out}) i(vvpwr) i(vvpb)",
         f"let edge = {_text(START)} + window",
         f"let stop = {_text(START)} + 2 * window",
         f"let end = stop + {_text(TAIL)}",
@@ -82,17 +82,10 @@ def arc_deck(job, slews, loads, models):
         f"meas tran w1 integ i(vvpb) from={_text(START)} to=$&edge",
         "meas tran q2 integ i(vvpwr) from=$&edge to=$&stop",
         "meas tran w2 integ i(vvpb) from=$&edge to=$&stop",
-        f"meas tran a1 integ i(vin_{pin}) from={_text(START)} to=$&edge",
-        f"meas tran a2 integ i(vin_{pin}) from=$&edge to=$&stop",
-        "meas tran i1 find i(vvpwr) at=$&edge",
-        "meas tran j1 find i(vvpb) at=$&edge",
-        "meas tran i2 find i(vvpwr) at=$&stop",
-        "meas tran j2 find i(vvpb) at=$&stop",
         f"meas tran y1 find v({out}) at=$&edge",
         f"meas tran y2 find v({out}) at=$&stop",
         'echo "utfold $ramp,$load window=$&window d1=$&d1 d2=$&d2 s1=$&s1 s2=$&s2 '
-        'q1=$&q1 w1=$&w1 q2=$&q2 w2=$&w2 a1=$&a1 a2=$&a2 i1=$&i1 j1=$&j1 i2=$&i2 j2=$&j2 '
-        'y1=$&y1 y2=$&y2"',
+        'q1=$&q1 w1=$&w1 q2=$&q2 w2=$&w2 y1=$&y1 y2=$&y2"',
         "destroy all",
         "end",
         "end",
@@ -106,8 +99,7 @@ def arc_deck(job, slews, loads, models):
     return "\n".join(lines), expected
 
 
-ARC_KEYS = {"window", "d1", "d2", "s1", "s2", "q1", "w1", "q2", "w2", "a1", "a2",
-            "i1", "j1", "i2", "j2", "y1", "y2"}
+ARC_KEYS = {"window", "d1", "d2", "s1", "s2", "q1", "w1", "q2", "w2", "y1", "y2"}
 
 
 def static_deck(job, slews, loads, models):
@@ -188,10 +180,21 @@ def standin_deck(job, slews, loads, models):
 DECKS = {"arc": arc_deck, "static": static_deck, "standin": standin_deck}
 
 
-def arc_tables(job, result, slews, loads):
+def arc_tables(job, result, slews, loads, leakage):
+    """Delay, transition and energy tables of one arc; leakage maps each state's when to W.
+
+    Only the entered state's own leakage is taken off a window. A current that is still flowing
+    at the window's end belongs to the edge: uf_xor2_1's output pfet conducts for milliseconds
+    after A&B is entered, while xnor creeps up from a threshold below VPWR.
+    """
     cell, vdd = job.cell, job.corner.vdd
     sense = _sense(job)
     first = "rise" if sense == "positive_unate" else "fall"
+    side = dict(job.state)
+    entered = [window_state(cell, side, job.related, level) for level in (1, 0)]
+    missing = [state for state in entered if state not in leakage]
+    if missing:
+        raise UtfoldError(f"{job.title}: no leakage of state {', '.join(missing)}")
     tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition",
                                     "fall_transition", "rise_energy", "fall_energy")}
     for slew in slews:
@@ -205,22 +208,22 @@ def arc_tables(job, result, slews, loads):
                     raise UtfoldError(f"{job.title}: {job.output} is at {level:.1%} of VDD at the "
                                       f"end of the {edge} window (slew {slew:g}, load {load:g})")
                 supplied = -vdd * (point[f"q{index}"] + point[f"w{index}"])
-                leaking = -vdd * (point[f"i{index}"] + point[f"j{index}"]) * point["window"]
-                energy = supplied - leaking
+                energy = supplied - leakage[entered[index - 1]] * point["window"]
                 if edge == "rise":
-                    energy -= vdd * load_from_supplies(load * vdd, -point[f"a{index}"])
+                    energy -= load * vdd * vdd
                 rows[f"cell_{edge}"].append(point[f"d{index}"])
                 rows[f"{edge}_transition"].append(point[f"s{index}"])
                 rows[f"{edge}_energy"].append(energy)
         for name in tables:
             tables[name].append(rows[name])
-    when = condition(dict(job.state)) if _needs_when(cell, job) else None
+    when = condition(side) if _needs_when(cell, job) else None
     return Arc(job.related, job.output, sense, when, **tables)
 
 
-def load_from_supplies(charge, from_input):
-    """The part of a rising output's load charge that the supplies gave; a pass input gives the rest."""
-    return min(max(charge - from_input, 0.0), charge)
+def window_state(cell, side, related, level):
+    """The when of the input state that an arc's window holds, in the cell's pin order."""
+    levels = {**side, related: level}
+    return condition({pin: levels[pin] for pin in cell.inputs})
 
 
 def _needs_when(cell, job):

@@ -165,7 +165,7 @@ def read_size(path):
 
 
 def read_extracted(path, name):
-    """Ports of the extracted subcircuit and the nets on its transistors' diffusion."""
+    """Ports of the extracted subcircuit and the diffusion nets of each of its transistors."""
     path = Path(path)
     if not path.is_file():
         raise UtfoldError(f"{name}: no extracted netlist {path}; "
@@ -177,16 +177,30 @@ def read_extracted(path, name):
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line)
     ports = None
-    diffusion = set()
+    channels = []
     for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
             ports = tuple(words[2:])
         elif words[0][0] in "xXmM" and len(words) >= 5:
-            diffusion.update((words[1], words[3]))
+            channels.append((words[1], words[3]))
     if ports is None:
         raise UtfoldError(f"{path}: no subcircuit {name}")
-    return ports, diffusion
+    return ports, channels
+
+
+def channel_nets(channels, net):
+    """Nets that reach net through transistor channels without crossing a supply."""
+    reached, frontier = {net}, [net]
+    while frontier:
+        here = frontier.pop()
+        for first, second in channels:
+            for near, far in ((first, second), (second, first)):
+                if near == here and far not in reached:
+                    reached.add(far)
+                    if far not in SUPPLIES:
+                        frontier.append(far)
+    return reached
 
 
 def load_target(name, cells_dir="cells", extracted_dir="build/extracted", lef_dir="lef"):
@@ -199,7 +213,7 @@ def load_target(name, cells_dir="cells", extracted_dir="build/extracted", lef_di
         raise UtfoldError(f"{name}: a {kind} cell has no logic to characterise")
     pins = entry.get("pins", {})
     netlist = Path(extracted_dir) / f"{name}.spice"
-    ports, diffusion = read_extracted(netlist, name)
+    ports, channels = read_extracted(netlist, name)
     if set(ports) != set(pins) | SUPPLIES:
         raise UtfoldError(f"{netlist}: ports {' '.join(ports)} differ from library.toml's pins "
                           f"and {' '.join(sorted(SUPPLIES))}")
@@ -218,6 +232,15 @@ def load_target(name, cells_dir="cells", extracted_dir="build/extracted", lef_di
         if text is None:
             raise UtfoldError(f"{name}: output {output} has no function in library.toml")
         functions.append((output, parse_function(text, inputs)))
+
+    # Supply energy alone can't tell the load charge that an input gives through a channel.
+    for output in outputs:
+        reaching = [pin for pin in inputs if pin in channel_nets(channels, output)]
+        if reaching:
+            raise UtfoldError(f"{name}: {', '.join(reaching)} reach {output} through transistor "
+                              f"channels, and the characteriser can't part the load charge that "
+                              f"an input gives from what the supplies give")
+    diffusion = {net for channel in channels for net in channel}
     passing = tuple(pin for pin in inputs if pin in diffusion)
     return Target(name, ports, inputs, outputs, tuple(functions), netlist, area, passing)
 
