@@ -611,14 +611,31 @@ a rail recovers over microseconds, and after 5 us the supply current still
 moves by more than 10% in 100 ns.
 
 A state can still come out below zero while that node returns charge to the
-sources. Its value is written as measured, with a note in the cell, and the
-committed tt file gives -6.2 pW when ``!CLK&D&RESET_B``.
+sources. Its value is written as measured, with a note in the cell.
 
-signoff's arcs check takes the leakage of a clock-low state from a DC
-operating point instead. In its run of 2026-12-20 it failed
-``uf_tspc_dffr_1/ss/leakage/!CLK&D&RESET_B``, where the Liberty gives
-98.27 pW and the operating point 207.5 pW at gmin 1e-15. The item stands in
-the pending list with a ``tool:`` reason.
+signoff's arcs check takes a state's leakage from a DC operating point
+instead, which a TSPC cell does not have in operation, because X floats while
+the clock is high. In its run of 2026-12-21 on the files of commit da06b40
+(``signoff run signoff/utfold.toml --only arcs,liberty``), two clock-high
+states at ss failed it, and both stand in the pending list with a ``tool:``
+reason:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 17 17
+
+   * - item
+     - Liberty
+     - operating point
+     - operating point at gmin 1e-15
+   * - ``uf_tspc_dffr_1/ss/leakage/CLK&D&RESET_B``
+     - 689.7 pW
+     - 230.6 pW
+     - 114.7 pW
+   * - ``uf_tspc_sdffr_1/ss/leakage/CLK&D&RESET_B&!SE&!SI``
+     - 930.5 pW
+     - 535.5 pW
+     - 356.3 pW
 
 Comparison with a second simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -960,14 +977,14 @@ of uf_tspc_dffr_1 holds:
      else IQ <= D;
    assign Q = IQ;
    specify
-     (posedge CLK => (Q +: D)) = (0.414, 0.476);
-     (negedge RESET_B => (Q : 1'b0)) = 0.390;
-     $setuphold(posedge CLK, posedge D, 0.067, 0.096);
-     $setuphold(posedge CLK, negedge D, 0.410, -0.209);
-     $recrem(posedge RESET_B, posedge CLK, 0.054, 0.014);
-     $width(posedge CLK, 0.185);
-     $width(negedge CLK, 0.160);
-     $width(negedge RESET_B, 0.229);
+     (posedge CLK => (Q +: D)) = (0.541, 0.527);
+     (negedge RESET_B => (Q : 1'b0)) = 0.397;
+     $setuphold(posedge CLK, posedge D, 0.034, 0.149);
+     $setuphold(posedge CLK, negedge D, 0.299, -0.143);
+     $recrem(posedge RESET_B, posedge CLK, 0.039, 0.040);
+     $width(posedge CLK, 0.470);
+     $width(negedge CLK, 0.148);
+     $width(negedge RESET_B, 0.199);
    endspecify
 
 The model of uf_tspc_sdffr_1 stores ``(SE & SI) | (~SE & D)`` and holds a

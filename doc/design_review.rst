@@ -850,6 +850,11 @@ Faults found in the committed views
        under a whole cycle at tt.
      - Take off only C VDD^2 and the entered state's leakage.
      - ``tests/test_energy_cycle.py``
+   * - V2
+     - The characterisation guide printed uf_tspc_dffr_1's specify block and
+       leakage figures from before the resize.
+     - Print the committed model's lines and the pending rows' figures.
+     - No test; compared line by line on 2026-12-21.
 
 Coverage in CI
 --------------
