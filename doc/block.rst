@@ -377,13 +377,12 @@ judged there.
 Results
 -------
 
-The figures below come from the run of 2026-12-20 at 02:25 UTC, in which
-``block/flow.sh`` ran on 8 cores on the working tree that became commit
-d8faec0, with the committed Liberty files. The area, cell counts and timing
-are those of ``build/block/report_tt.txt`` and ``report_ss.txt``, and the tap
-columns and routing come from ``build/block/flow.log``. A 2-core timing of
-the block has not been made, so the flow's time on 2 cores against the
-5-minute budget is not known yet.
+The figures below come from the run of 2026-12-21, in which
+``block/flow.sh`` ran on 6 cores (``taskset -c 2-7``) at commit cf13e2c, with
+the committed Liberty files. The area, cell counts and timing are those of
+``build/block/report_tt.txt`` and ``report_ss.txt``, and the tap columns and
+routing come from ``build/block/flow.log``. The flow's time on 2 cores is
+given in :doc:`budget`.
 
 .. list-table::
    :header-rows: 1
@@ -392,16 +391,16 @@ the block has not been made, so the flow's time on 2 cores against the
    * - figure
      - value
    * - flow to the final GDS
-     - 52 s on 8 cores
+     - 77 s on 6 cores
    * - die
-     - 63.01 x 63.01 um (3,970.3 um2)
+     - 67.32 x 67.32 um (4,532.0 um2)
    * - core
-     - 58.56 x 52.91 um (3,098.4 um2), 13 rows of 122 sites
+     - 62.88 x 61.05 um (3,838.8 um2), 15 rows of 131 sites
    * - instances, taps and fill included
-     - 225
+     - 288
    * - tap columns
-     - three, at 0.96, 28.80 and 56.64 um from the row start, 39 uf_tap_1
-       in 13 rows
+     - three, at 2.88, 30.72 and 58.56 um from the row start, 45 uf_tap_1
+       in 15 rows
    * - detailed routing
      - 0 violations
    * - antenna check after routing
@@ -443,10 +442,10 @@ the block has not been made, so the flow's time on 2 cores against the
      - 1
      -
    * - uf_tap_1
-     - 39
+     - 45
      -
    * - uf_fill_1, uf_fill_2, uf_fill_4, uf_fill_8
-     - 20, 46, 13, 73
+     - 29, 49, 42, 89
      -
 
 Timing and power are given at the 10 ns period of ``block/constraint.sdc``,
@@ -460,27 +459,28 @@ and the power with an activity of 0.1 on every input.
      - tt
      - ss
    * - worst setup slack at 10 ns
-     - 6.240 ns
-     - 5.564 ns
+     - 6.189 ns
+     - 5.472 ns
    * - shortest period
-     - 3.760 ns
-     - 4.437 ns
+     - 3.811 ns
+     - 4.528 ns
    * - highest clock frequency
-     - 265.9 MHz
-     - 225.4 MHz
+     - 262.4 MHz
+     - 220.8 MHz
    * - power at 10 ns
-     - 818.8 uW
-     - 666.7 uW
+     - 1,053.1 uW
+     - 847.5 uW
 
 At both corners the worst path runs from the clock of ``bit16`` through
 ``out_stage`` and ``out_driver`` to OUT, against the output delay of 2 ns,
-and it also sets the shortest period. At tt the flop's clock arrives 0.81 ns
+and it also sets the shortest period. At tt the flop's clock arrives 0.80 ns
 after CLK, through ``clock_buffer`` and two CTS buffers. The recovery of
-RESET_B at ``bit3`` is the next path and keeps 1.57 ns (tt) and 2.26 ns (ss)
-at the shortest period.
+RESET_B at ``bit15`` is the next path and keeps 1.65 ns (tt) and 2.38 ns (ss)
+at the shortest period. In OpenSTA's power groups at tt the flops take
+70.6% of the power, the clock tree 22.3% and the other cells 7.2%.
 
-In the ``signoff run signoff/utfold.toml`` on the same working tree, the
-routed check printed "PASS routed 17 of 17 items passed". The block uses
+In the ``signoff run signoff/utfold.toml`` of 2026-12-21 on the same build,
+the routed check printed "PASS routed 17 of 17 items passed". The block uses
 every row cell as now drawn (14 cells), its LVS matches, and neither Magic's
 nor KLayout's DRC finds a violation.
 

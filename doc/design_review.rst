@@ -228,9 +228,9 @@ Findings of the design review
        tap script (``block/platform/utfold/tapcell.tcl``) in OpenROAD and
        holds its columns to 27.84 um and lined up in every row (T3). In the
        scan-flop and block part the block's flow places its taps with that
-       script, 39 uf_tap_1 in three columns over 13 rows, and the routed
-       block passes signoff's routed check (the Results section of
-       :doc:`block`).
+       script in three columns (45 uf_tap_1 over 15 rows in the run of
+       2026-12-21), and the routed block passes signoff's routed check (the
+       Results section of :doc:`block`).
    * - R9
      - serious
      - signoff lays at most 500 abutment junctions in CI, and N row cells give

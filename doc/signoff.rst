@@ -29,9 +29,8 @@ run.
 What the run covers
 -------------------
 
-The results are those of the CI run of 2026-12-20 at commit 730a78b
-(``bash .ci/run`` on a fresh clone, eight cores), whose ``signoff run`` ended
-SIGNOFF OPEN.
+The results are those of the ``signoff run`` of 2026-12-21 on a build of
+commit cf13e2c, on six cores (``taskset -c 2-7``), which ended SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +78,7 @@ SIGNOFF OPEN.
    * - arcs
      - delays, slews, constraints, pin capacitance, leakage and energy of the
        Liberty files against fresh ngspice runs on the extracted netlists
-     - open, 294 of 302 items pass; the eight others are listed below
+     - open, 271 of 276 items pass; the five others are listed below
    * - rebuilt
      - ``lef/``, ``verilog/``, ``lib/`` and ``block/prbs17.v`` against a
        fresh build
@@ -90,16 +89,16 @@ SIGNOFF OPEN.
      - 17 of 17 items pass
    * - spec
      - the locked rows of the specification and the project's own rows
-     - open, 43 of 116 rows pass (see below)
+     - open, 46 of 116 rows pass (see below)
    * - faults
      - each planted fault fails the row that it names
-     - open, 4 of 6; the clock-cost fault is caught on uf_tspc_dffr_1 and is
-       a listed miss on uf_tspc_sdffr_1 (see :doc:`clock`), and both entries
+     - open, 4 of 6; the clock-cost fault is caught on uf_tspc_sdffr_1 and is
+       a listed miss on uf_tspc_dffr_1 (see :doc:`clock`), and both entries
        of the gmin fault are caught (see :doc:`margins`)
 
 The liberty and arcs checks judge the nine cells that have an output, at tt
 and ss. :doc:`characterise` describes how the Liberty files are made and what
-the characteriser's own tests compare. The eight arcs items that fail stand
+the characteriser's own tests compare. The five arcs items that fail stand
 in ``signoff/pending``:
 
 .. list-table::
@@ -109,15 +108,17 @@ in ``signoff/pending``:
    * - item
      - reason
    * - the ss leakage of uf_tspc_dffr_1 and of uf_tspc_sdffr_1 in their
-       clock-low states with a stored 1
+       clock-high states with D and RESET_B high
      - ``tool:``, signoff takes the state from a DC operating point, which a
        TSPC cell does not have in operation, and the characteriser from a
        settled transient
-   * - removal of uf_tspc_sdffr_1 at tt and ss
-     - listed miss, the tables release RESET_B with a fixed 0.25 ns edge
-       where signoff uses the clock's slew
-   * - four sharp bends of uf_tspc_sdffr_1's rising clock-to-Q table
-     - listed miss, 6 to 27% faster than signoff's ngspice, cause not traced
+   * - the hold of a falling D of uf_tspc_dffr_1 at tt and ss
+     - ``tool:``, signoff judges a hold point by push-out and glitch after
+       the edge, and the table also needs Q to keep its level to the end of
+       a 5 us phase (finding S1)
+   * - the hold of a falling SE of uf_tspc_sdffr_1 at tt
+     - listed miss, the table is taken with SE edges of 0.25 ns where
+       signoff uses the edge of each grid point (finding U5)
 
 Signoff printed "leakage was not compared in states that the DC operating
 point loses: uf_xor2_1, uf_tspc_dffr_1, uf_tspc_sdffr_1", so those leakage
@@ -147,12 +148,16 @@ The rows of the built cells stand as follows.
    * - ``xor2_1_area``, ``tspc_dffr_1_area``
      - 21.49, 62.52 um2
      - pass at the bounding box that signoff measures
-   * - ``inv_1_area``, ``tspc_sdffr_1_area``
-     - 5.861, 78.14 um2
+   * - ``inv_1_area``
+     - 5.861 um2
      - open, with a reason that starts with ``tool:``
+   * - ``tspc_sdffr_1_area``
+     - 78.14 um2
+     - open, a listed miss (the output inverter of the TSPC core repair)
    * - clock-pin capacitance and energy of both flops at activity 0 and 1
      - 5 fF, 0.2 and 0.4 pJ
-     - pass at tt and ss
+     - pass at tt and ss, but for the scan flop's energy at activity 1
+       (0.473 pJ at tt), a listed miss
    * - the project's recorded clock-pin rows of both flops
      - recorded figure plus 2%
      - pass
@@ -162,8 +167,7 @@ The rows of the built cells stand as follows.
      - pass at tt and ss, and at the worse of sf and fs
    * - droop of both flops, and its leaky version
      - 20%
-     - open, a listed miss (the dip of qn at a capture of 0, see
-       :doc:`margins`)
+     - pass, at most 15.8% at tt and ss and 19.4% at the worse of sf and fs
    * - the project's ``_gmin`` rows of every margin figure
      - 10%
      - pass
@@ -172,9 +176,10 @@ The stretch rows of area, clock-pin capacitance (2.5 fF) and energy (0.1 pJ)
 are missed, and the run prints each miss. The area rows of inv_1 and of the
 scan flop are open because the spec check measures the bounding box of every
 drawn layer, which includes the rails, the nwell and the hvi band that the
-template runs past the row edges (6.7968 um2 for uf_inv_1, 83.83 um2 for
+template runs past the row edges (6.7968 um2 for uf_inv_1, 97.4208 um2 for
 uf_tspc_sdffr_1). The lvs check of the same run reports the placement outline
-(5.8608 and 72.28 um2). In their place ``tests/test_area.py`` holds the LEF
+(5.8608 and 84.0048 um2), and the scan flop's outline is over its row as
+well. In their place ``tests/test_area.py`` holds the LEF
 outline of every built cell with an area row to the limit of its row.
 
 Every other row belongs to a cell or a bench that is not built yet, and each
