@@ -12,6 +12,63 @@ shared/ beside it as CI does, and runs ``bash .ci/run`` with an empty HOME,
 It prints the part times that the run reports and leaves the whole log in the
 scratch folder.
 
+CI run after the combinational energy repair
+--------------------------------------------
+
+The run of commit cf13e2c on 2026-12-21, made with ``.ci/budget.sh`` on
+processors 0 and 1 of the 8-core machine, ended with status 0 and SIGNOFF
+OPEN. During its first 14 minutes a block flow and a ``signoff run`` of the
+same commit ran on processors 2 to 7. It is the first 2-core run since the
+TSPC core repair, which it includes. The times are those that the script, the
+characteriser, the flow, pytest and the Makefile print.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - item
+     - measured
+     - budget
+     - before (96c37c7)
+   * - ``.ci/run``, whole (the ``make test`` time that it prints)
+     - 3,018 s
+     - 45 minutes
+     - 2,974 s
+   * - characterisation of the nine timed cells at tt and ss (106 tables,
+       2 workers)
+     - 1,161 s
+     - 15 minutes
+     - 1,185 s
+   * - the PRBS block through the flow (``block/flow.sh``)
+     - 81 s
+     - 5 minutes
+     - 78 s
+   * - unit tests (pytest, 732 tests and 2 expected failures)
+     - 181 s
+     - 5 minutes
+     - 190 s
+   * - ``signoff run signoff/utfold.toml``, whole, with the six fault reruns
+     - 1,438 s
+     - 20 minutes
+     - 1,336 s
+   * - tests after ``signoff run`` (13 tests and 3 expected failures)
+     - 35 s
+     -
+     - 37 s
+
+Within ``signoff run`` the checks took arcs 837 s, spec 949 s, logic 506 s
+and faults 488 s, each as signoff prints it. The characterisation's 104
+tables that name a cell took 2,315 worker-seconds: uf_tspc_sdffr_1 61%,
+uf_tspc_dffr_1 15% and uf_xor2_1 11%, and by kind the combinational arcs 23%,
+the hold tables 22%, the flop pin power and leakage 18% and the setup tables
+17%. The whole run, the characterisation and ``signoff run`` still miss their
+budgets and stand in ``signoff/pending`` with these figures.
+
+The energy repair runs the same transients as before and only drops the
+end-current and input-charge measurements from the arc decks. The test that
+it adds, ``tests/test_energy_cycle.py``, took 11.7 s (median wall time of
+three whole pytest runs of that file, held to processors 2 and 3).
+
 CI run after the model cut and the cheaper searches
 ---------------------------------------------------
 
@@ -150,7 +207,7 @@ After the TSPC core repair
 
 The TSPC core repair (larger output inverters, each flop's slow clock edge at
 its CLK max_transition in the sharing and hold benches) was not timed on 2
-cores. Its Liberty took 345 s on 8 workers, against 466 s for the same nine
+cores by itself. The 2-core run of cf13e2c above includes it. Its Liberty took 345 s on 8 workers, against 466 s for the same nine
 cells before it, both on the shared 8-core machine while other work ran. The
 flop tables now end at 0.95 and 1.2 ns, and the longest table is queued
 first. A ``signoff run --only faults``

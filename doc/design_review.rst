@@ -869,12 +869,12 @@ and the LVS of the routed block are clean. R1, R3, R4, R5, m2, m3, m5 and T1
 are covered in part. The block is built, routed and simulated on the cells'
 own models, but its enable waits (R1 and T1). The characteriser's leakage
 runs use gmin 1e-15, but the margin benches wait (R3). The faults check
-applies the planted clock-cost fault to both flops, and on uf_tspc_sdffr_1
+applies the planted clock-cost fault to both flops, and on uf_tspc_dffr_1
 it is a listed miss (R4). Every CI run characterises both flops with
 one-dimensional tables and the bounded search. The 2-worker times were
 measured outside CI with ``.ci/budget.sh``, and with the scan flop the library
-still takes 1,185 s on 2 cores against 15 minutes (R5, U2). No 2-core time of the block through the flow
-has been taken either. The flops' D pins have not yet replaced the stand-in
+still takes 1,161 s on 2 cores against 15 minutes (R5, U2), while the block
+takes 81 s through the flow. The flops' D pins have not yet replaced the stand-in
 load on uf_xor2_1, listed as ``plan:xor-d-pin`` (m2). Two runs are held
 identical for two flop tables on 1 and 2 workers and for the Liberty of
 uf_inv_1, not for a whole Liberty file with a flop (m3, U3). The characteriser clocks in a known
