@@ -50,8 +50,8 @@ PASS = status=0; $(PY) -m pytest -q -m "$(1)" || status=$$?; \
 signoff: lib block
 	@$(SIGNOFF_RUN)
 
-# unit tests, which read the extracted cells of the build
-unit: extract
+# unit tests, which read the extracted cells and the routed block of the build
+unit: extract block
 	@$(call PASS,not after_signoff)
 
 # tests that compare figures of the signoff report with a hand calculation or a second simulation

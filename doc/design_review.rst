@@ -855,6 +855,12 @@ Faults found in the committed views
        leakage figures from before the resize.
      - Print the committed model's lines and the pending rows' figures.
      - No test; compared line by line on 2026-12-21.
+   * - V3
+     - hvi ended 0.145 um below the tap cell's P+ tap, under diff/tap.22
+       (0.18 um), at every outer VGND edge of an array or block. signoff's
+       deck has no such rule.
+     - Start the hvi band 0.18 um below the tap.
+     - ``tests/test_hvi.py``
 
 Coverage in CI
 --------------
@@ -865,7 +871,8 @@ runs the unit tests, characterises the library with both flops, places and
 routes the block, and runs the whole ``signoff run``, with its arcs, bench,
 faults and routed checks. The routed check gives R2 and R8 their block-level
 side: the block uses every row cell as drawn, and Magic's and KLayout's DRC
-and the LVS of the routed block are clean. R1, R3, R4, R5, m2, m3, m5 and T1
+and the LVS of the routed block are clean. The unit tests cover V1 and V3,
+and V3's test runs on the cells in rows and on the routed block. R1, R3, R4, R5, m2, m3, m5 and T1
 are covered in part. The block is built, routed and simulated on the cells'
 own models, but its enable waits (R1 and T1). The characteriser's leakage
 runs use gmin 1e-15, but the margin benches wait (R3). The faults check

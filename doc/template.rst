@@ -77,8 +77,9 @@ Template table
      - nwells of flipped rows facing across VGND are 3.6 um apart (nwell.8
        asks 2.0 um), and merge across VPWR
    * - hvi
-     - full width, -0.35 to 4.37 um
-     - covers the cell outline and the nwell
+     - full width, -0.385 to 4.37 um
+     - covers the cell outline and the nwell, and encloses the tap cell's P+
+       tap below VGND by 0.18 um (diff/tap.22)
    * - hvntm
      - full width, 0.39 to 1.55 um, in every cell
      - encloses the N band by 0.185 um or more, bands facing across VGND are
@@ -190,3 +191,19 @@ cells abut cleanly in any flip. ``utfold.edges`` checks each built cell's two
 cross each strip whole at the template's heights, the li1 and met1 rails must
 run through, and diffusion, tap, poly and li1 must keep the stated distance
 from the edge. ``tests/test_edges.py`` runs it on every cell.
+
+Thick-oxide marker
+------------------
+
+Every diffusion and tap of the library must lie inside hvi (75/20) with
+0.18 um to spare (diff/tap.22). Within a row the bands of neighbouring cells
+merge, so the rule binds at the outer edges of an array. The tap cell's P+
+tap reaches 0.205 um below VGND, and the band therefore starts at -0.385 um.
+Above VPWR the band runs 0.30 um past the edge, where no tap lies.
+
+The kit's KLayout deck that ``signoff run`` applies has no such rule, so
+``utfold.hvi`` tests it in KLayout with the rule's own numbers
+(``utfold/hvi.drc``). It also reports any diffusion or tap outside hvi.
+``tests/test_hvi.py`` runs it on every cell between taps in one row, on three
+abutted rows (mirrored, upright, mirrored), whose junctions and outer edges
+are both a VGND and a VPWR edge, and on the routed PRBS block.

@@ -79,18 +79,19 @@ STEP = um(0.37)
 # poly contact rows in the channel
 POLY_ROWS = (um(1.605), um(1.95))
 
-# full-width bands
-NWELL = (um(1.80), um(4.37))
-HVI = (um(-0.35), um(4.37))
-HVNTM = (um(0.39), um(1.55))
-NSDM = (N_BOTTOM - um(0.125), N_TOP + um(0.125))
-PSDM = (P_BOTTOM - um(0.125), ROW_HEIGHT + um(0.19))
-
 # tap cell; its P+ tap straddles the VGND edge below the hvntm band
 TAP_WIDTH = um(0.96)
 TAP_PITCH = 58 * SITE_WIDTH
 P_TAP = (um(0.205), um(-0.205), um(0.755), um(0.205))
 N_TAP = (um(0.33), um(3.125), um(0.63), um(3.535))
+
+# full-width bands; below VGND, hvi must reach past the P+ tap by its enclosure (diff/tap.22)
+HVI_ENCLOSE = um(0.18)
+NWELL = (um(1.80), um(4.37))
+HVI = (P_TAP[1] - HVI_ENCLOSE, um(4.37))
+HVNTM = (um(0.39), um(1.55))
+NSDM = (N_BOTTOM - um(0.125), N_TOP + um(0.125))
+PSDM = (P_BOTTOM - um(0.125), ROW_HEIGHT + um(0.19))
 
 # drawing rules
 CONTACT = um(0.17)

@@ -30,7 +30,7 @@ You need two commands. Both set up a Python virtual environment in `.venv` on fi
 
 `make block` regenerates the PRBS netlist and places and routes it into build/block/. `make lib` extracts the cells with `signoff extract` and characterises them with ngspice into build/lib/. `make views` copies the built LEF, Verilog and Liberty over the committed views in lef/, verilog/ and lib/, which `signoff run` compares with a fresh build. The Verilog models take their specify delays from the committed Liberty, so run `make views` a second time after the Liberty changes.
 
-`make unit` runs the unit tests alone, on the extracted cells in build/extracted, and fails when a netlist there is missing or older than its GDS. `make checks` runs only the tests marked `after_signoff`. These read build/signoff/utfold/report.json and the logs beside it, and fail when the report is missing or older than build/gds and build/extracted.
+`make unit` runs the unit tests alone, on the extracted cells in build/extracted and the routed block in build/block, and fails when a netlist there is missing or older than its GDS, or the block's GDS is older than a cell's. `make checks` runs only the tests marked `after_signoff`. These read build/signoff/utfold/report.json and the logs beside it, and fail when the report is missing or older than build/gds and build/extracted.
 
 ## Required tools
 
