@@ -382,7 +382,8 @@ The figures below come from the run of 2026-12-21, in which
 the committed Liberty files. The area, cell counts and timing are those of
 ``build/block/report_tt.txt`` and ``report_ss.txt``, and the tap columns and
 routing come from ``build/block/flow.log``. The flow's time on 2 cores is
-given in :doc:`budget`.
+given in :doc:`budget`. The run of 2026-12-24 at commit 334d47c, whose cells
+differ only in their hvi band, printed the same area, timing and power.
 
 .. list-table::
    :header-rows: 1
@@ -479,10 +480,12 @@ RESET_B at ``bit15`` is the next path and keeps 1.65 ns (tt) and 2.38 ns (ss)
 at the shortest period. In OpenSTA's power groups at tt the flops take
 70.6% of the power, the clock tree 22.3% and the other cells 7.2%.
 
-In the ``signoff run signoff/utfold.toml`` of 2026-12-21 on the same build,
-the routed check printed "PASS routed 17 of 17 items passed". The block uses
-every row cell as now drawn (14 cells), its LVS matches, and neither Magic's
-nor KLayout's DRC finds a violation.
+In the ``signoff run signoff/utfold.toml`` of 2026-12-24 on the build of
+334d47c, the routed check printed "PASS routed 17 of 17 items passed". The
+block uses every row cell as now drawn (14 cells), its LVS matches, and
+neither Magic's DRC nor the kit's KLayout deck finds a violation. That deck
+has no rule for hvi's enclosure of diffusion and tap, so ``tests/test_hvi.py``
+checks the routed GDS for it and found no marker in the same build.
 
 History of the stand-in
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -29,8 +29,8 @@ run.
 What the run covers
 -------------------
 
-The results are those of the ``signoff run`` of 2026-12-21 on a build of
-commit cf13e2c, on six cores (``taskset -c 2-7``), which ended SIGNOFF OPEN.
+The results are those of the ``signoff run`` of 2026-12-24 on a build of
+commit 334d47c, on six cores (``taskset -c 2-7``), which ended SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ The stretch rows of area, clock-pin capacitance (2.5 fF) and energy (0.1 pJ)
 are missed, and the run prints each miss. The area rows of inv_1 and of the
 scan flop are open because the spec check measures the bounding box of every
 drawn layer, which includes the rails, the nwell and the hvi band that the
-template runs past the row edges (6.7968 um2 for uf_inv_1, 97.4208 um2 for
+template runs past the row edges (6.8472 um2 for uf_inv_1, 98.1432 um2 for
 uf_tspc_sdffr_1). The lvs check of the same run reports the placement outline
 (5.8608 and 84.0048 um2), and the scan flop's outline is over its row as
 well. In their place ``tests/test_area.py`` holds the LEF
