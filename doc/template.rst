@@ -201,9 +201,22 @@ merge, so the rule binds at the outer edges of an array. The tap cell's P+
 tap reaches 0.205 um below VGND, and the band therefore starts at -0.385 um.
 Above VPWR the band runs 0.30 um past the edge, where no tap lies.
 
-The kit's KLayout deck that ``signoff run`` applies has no such rule, so
-``utfold.hvi`` tests it in KLayout with the rule's own numbers
+The kit's KLayout deck that ``signoff run`` applies has no rule for this
+enclosure, so ``utfold.hvi`` tests it in KLayout with the rule's own numbers
 (``utfold/hvi.drc``). It also reports any diffusion or tap outside hvi.
 ``tests/test_hvi.py`` runs it on every cell between taps in one row, on three
 abutted rows (mirrored, upright, mirrored), whose junctions and outer edges
-are both a VGND and a VPWR edge, and on the routed PRBS block.
+are both a VGND and a VPWR edge, and on the routed PRBS block. On
+2026-12-24 the kit's other KLayout deck, run by hand with its front-end
+rules switched on, gave the same counts as ``utfold.hvi`` on the two row
+arrays: 14 and 2 markers of hvdifftap.22, and nothing else, for the band
+that started at -0.35 um, and no marker of any rule for the current band,
+nor on the routed block of commit 334d47c.
+
+At the side edges the band stops at the outline, and diffusion keeps only
+0.165 um from it, so a cell with diffusion must not end a row with nothing
+beside it. Begin and end every row with uf_tap_1 or a fill cell, which have
+no diffusion near their sides. The same test checks each cell with nothing
+beside it, where the tap and fill cells pass and the nine others fail, as a
+listed expected failure. The block platform places no end cell yet, which
+``signoff/pending`` lists as ``plan:row-ends``.

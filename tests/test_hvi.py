@@ -186,6 +186,32 @@ def test_rows_hold_every_cell(arrays):
     assert sorted(names[1::2]) == sorted(name for name in CELLS if name != "uf_tap_1")
     assert {placed.orientation for placed in placements["flipped"]} == {"R0", "MX"}
     assert len(placements["flipped"]) == 3 * (len(CELLS) + 1)
+    assert sorted(placed.name for placed in placements["alone"]) == sorted(CELLS)
+
+
+# each cell with nothing beside it, as at the end of a row
+@pytest.fixture(scope="module")
+def marked_alone(arrays):
+    out, placements, scratch = arrays
+    found = hvi.check(out, "alone", scratch)
+    for line in hvi.describe(found, placements["alone"]):
+        print(line)
+    marked = set()
+    for points in found.values():
+        for point in points:
+            placed, _ = hvi.where(placements["alone"], point)
+            marked.add(placed.name if placed else f"nothing at {point}")
+    return marked
+
+
+def test_tap_and_fill_end_a_row(marked_alone):
+    assert marked_alone & {"uf_tap_1", "uf_fill_1", "uf_fill_2", "uf_fill_4", "uf_fill_8"} == set()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:row-ends: a cell with diffusion 0.165 um "
+                   "from its side edge keeps 0.165 um of hvi at the end of a row")
+def test_every_cell_ends_a_row(marked_alone):
+    assert marked_alone == set()
 
 
 def test_template_encloses_the_tap():

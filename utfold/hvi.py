@@ -107,11 +107,13 @@ def outline(cell):
 
 
 def rows(cells, tap, out):
-    """Write OUT with the top cells 'between_taps' and 'flipped', and give their placements.
+    """Write OUT with the top cells 'between_taps', 'flipped' and 'alone', and give their
+    placements.
 
     between_taps is one row of TAP, each cell, TAP, the next cell and so on. flipped is three
     rows, mirrored, upright and mirrored, of TAP, every cell abutted in turn, and TAP, so that the
-    rows meet at a VGND and a VPWR edge and the array's edges are a VPWR and a VGND edge.
+    rows meet at a VGND and a VPWR edge and the array's edges are a VPWR and a VGND edge. alone
+    holds every cell with ARRAY_GAP on each side, as at the end of a row with nothing beside it.
     """
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     masters = {}
@@ -153,6 +155,11 @@ def rows(cells, tap, out):
     placed["flipped"] = []
     for row, mirrored in enumerate((True, False, True)):
         placed["flipped"] += place(flipped, sequence, row * height, mirrored)
+
+    alone = library.new_cell("alone")
+    placed["alone"] = []
+    for index, name in enumerate(cells):
+        placed["alone"] += place(alone, [name], index * (height + ARRAY_GAP), False)
     library.write_gds(str(out))
     return placed
 
