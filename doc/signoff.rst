@@ -127,8 +127,8 @@ are not simulated, so the flops' pulse widths are held only by the
 characteriser's own search.
 
 The KLayout deck of the kit that ``signoff run`` applies has no rule for the
-enclosure of diffusion and tap by hvi (diff/tap.22, 0.18 um), and its drc,
-abutment and routed checks passed on cells that broke it by 0.035 um.
+enclosure of diffusion and tap by hvi (diff/tap.22, 0.18 um), so its drc,
+abutment and routed checks do not judge that rule.
 ``tests/test_hvi.py`` holds that rule on every cell between taps, on three
 abutted rows and on the routed block, as :doc:`template` describes under
 Thick-oxide marker.

@@ -208,10 +208,10 @@ enclosure, so ``utfold.hvi`` tests it in KLayout with the rule's own numbers
 abutted rows (mirrored, upright, mirrored), whose junctions and outer edges
 are both a VGND and a VPWR edge, and on the routed PRBS block. On
 2026-12-24 the kit's other KLayout deck, run by hand with its front-end
-rules switched on, gave the same counts as ``utfold.hvi`` on the two row
-arrays: 14 and 2 markers of hvdifftap.22, and nothing else, for the band
-that started at -0.35 um, and no marker of any rule for the current band,
-nor on the routed block of commit 334d47c.
+rules switched on, agreed with ``utfold.hvi``. On the two row arrays with
+the band starting at -0.35 um it found 14 and 2 markers of hvdifftap.22 and
+nothing else, and on the arrays and the routed block of commit 334d47c it
+found no marker of any rule.
 
 At the side edges the band stops at the outline, and diffusion keeps only
 0.165 um from it, so a cell with diffusion must not end a row with nothing
