@@ -115,10 +115,12 @@ def rows(cells, tap, out):
     rows meet at a VGND and a VPWR edge and the array's edges are a VPWR and a VGND edge. alone
     holds every cell with ARRAY_GAP on each side, as at the end of a row with nothing beside it.
     """
+    if tap not in cells:
+        raise HviError(f"no layout for {tap}")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     masters = {}
-    for name, path in {**cells, tap: cells.get(tap)}.items():
-        if path is None or not Path(path).is_file():
+    for name, path in cells.items():
+        if not Path(path).is_file():
             raise HviError(f"no layout for {name}")
         source = gdstk.read_gds(str(path))
         found = [cell for cell in source.cells if cell.name == name]
@@ -166,9 +168,11 @@ def rows(cells, tap, out):
 
 def where(placements, point):
     """The placement under a marker's centre, with the centre in that cell's own um."""
+    # markers on the bands' outer edges lie up to 0.385 um outside the row
+    reach = 0.5
     x, y = point
     for placed in placements:
-        if placed.x0 <= x <= placed.x1 and placed.y0 - 0.5 <= y <= placed.y1 + 0.5:
+        if placed.x0 <= x <= placed.x1 and placed.y0 - reach <= y <= placed.y1 + reach:
             local_y = (placed.y1 - y) if placed.orientation == "MX" else (y - placed.y0)
             return placed, (round(x - placed.x0, 4), round(local_y, 4))
     return None, point
