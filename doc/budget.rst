@@ -12,6 +12,64 @@ shared/ beside it as CI does, and runs ``bash .ci/run`` with an empty HOME,
 It prints the part times that the run reports and leaves the whole log in the
 scratch folder.
 
+CI run after the hvi band repair
+--------------------------------
+
+The run of commit 00cd1b6 on 2026-12-24, made with ``.ci/budget.sh`` on
+processors 0 and 1 while the other six processors were idle, ended with
+status 0 and SIGNOFF OPEN, with the same check results as the run below. The
+host was faster than that of 2026-12-21: the same characterisation of the
+nine timed cells, with the same netlists and byte-identical Liberty, took
+209.5 s on 8 workers on this host against 345 s in the 8-core CI run of
+820aea2. The figures of the two runs therefore cannot be compared as costs
+of the code, and the run below stays the record of the slower host.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - item
+     - measured
+     - budget
+     - before (cf13e2c, slower host)
+   * - ``.ci/run``, whole (the ``make test`` time that it prints)
+     - 1,692 s
+     - 45 minutes
+     - 3,018 s
+   * - characterisation of the nine timed cells at tt and ss (106 tables,
+       2 workers)
+     - 662 s
+     - 15 minutes
+     - 1,161 s
+   * - the PRBS block through the flow (``block/flow.sh``)
+     - 38 s
+     - 5 minutes
+     - 81 s
+   * - unit tests (pytest, 757 tests and 2 expected failures)
+     - 144 s
+     - 5 minutes
+     - 181 s
+   * - ``signoff run signoff/utfold.toml``, whole, with the six fault reruns
+     - 764 s
+     - 20 minutes
+     - 1,438 s
+   * - tests after ``signoff run`` (13 tests and 3 expected failures)
+     - 17 s
+     -
+     - 35 s
+
+Within ``signoff run`` the checks took arcs 381 s, spec 514 s, logic 269 s
+and faults 248 s, each as signoff prints it. On this host the whole run, the
+characterisation and ``signoff run`` are within their budgets, and on the
+host of 2026-12-21 they are not.
+
+The repair adds ``tests/test_hvi.py``, which starts KLayout 12 times, at
+about 2 s each. The file took 40.4 s (median wall time of three whole pytest
+runs at commit cc51185, held to processors 0 and 1, with an empty HOME).
+``tests/test_edges.py``, which builds the same fourteen layouts, took 8.3 s
+in the same way. The run above holds the file as of 00cd1b6, which started
+KLayout 14 times and did not yet check each cell alone.
+
 CI run after the combinational energy repair
 --------------------------------------------
 

@@ -880,8 +880,9 @@ applies the planted clock-cost fault to both flops, and on uf_tspc_dffr_1
 it is a listed miss (R4). Every CI run characterises both flops with
 one-dimensional tables and the bounded search. The 2-worker times were
 measured outside CI with ``.ci/budget.sh``, and with the scan flop the library
-still takes 1,161 s on 2 cores against 15 minutes (R5, U2), while the block
-takes 81 s through the flow. The flops' D pins have not yet replaced the stand-in
+took 1,161 s on 2 cores of the host of 2026-12-21 against 15 minutes, and
+662 s on the faster host of 2026-12-24 (R5, U2), while the block took 81 and
+38 s through the flow. The flops' D pins have not yet replaced the stand-in
 load on uf_xor2_1, listed as ``plan:xor-d-pin`` (m2). Two runs are held
 identical for two flop tables on 1 and 2 workers and for the Liberty of
 uf_inv_1, not for a whole Liberty file with a flop (m3, U3). The characteriser clocks in a known

@@ -30,25 +30,23 @@ def probe(tmp_path, shapes, name="probe"):
 
 
 # the P+ tap of the tap cell against the band's lower edge
-@pytest.mark.parametrize("band_bottom, markers", [(-0.385, 0), (-0.38, 1), (-0.35, 1)])
+@pytest.mark.parametrize("band_bottom, markers", [(-0.385, []), (-0.38, [(0.48, -0.2925)]),
+                                                  (-0.35, [(0.48, -0.2775)])])
 def test_tap_enclosure_limit(tmp_path, band_bottom, markers):
     found = probe(tmp_path, [(HVI, 0, band_bottom, 0.96, 4.37), (TAP, 0.205, -0.205, 0.755, 0.205)])
-    assert len(found["diff/tap.22"]) == markers
+    assert found["diff/tap.22"] == markers
     assert found["outside hvi"] == []
 
 
-def test_issue_marker_place(tmp_path):
-    found = probe(tmp_path, [(HVI, 0, -0.35, 0.96, 4.37), (TAP, 0.205, -0.205, 0.755, 0.205)])
-    assert found["diff/tap.22"] == [(0.48, -0.2775)]
-
-
-@pytest.mark.parametrize("side", ["left", "right"])
-def test_diff_at_side_just_past(tmp_path, side):
-    diff = (DIFF, 0.175, 0.6, 0.6, 1.3) if side == "left" else (DIFF, 2.0, 0.6, 2.225, 1.3)
-    found = probe(tmp_path, [(HVI, 0, -0.4, 2.4, 4.37), diff])
+# diffusion 0.175 um from one side edge of the band and 0.18 um from the other
+@pytest.mark.parametrize("short_side", ["left", "right"])
+def test_diff_at_side_just_past(tmp_path, short_side):
+    left, right = (0.175, 2.22) if short_side == "left" else (0.18, 2.225)
+    found = probe(tmp_path, [(HVI, 0, -0.4, 2.4, 4.37), (DIFF, left, 0.6, 0.6, 1.3),
+                             (DIFF, 1.8, 0.6, right, 1.3)])
     assert len(found["diff/tap.22"]) == 1
-    inside = (DIFF, 0.18, 0.6, 0.6, 1.3) if side == "left" else (DIFF, 2.0, 0.6, 2.22, 1.3)
-    assert probe(tmp_path, [(HVI, 0, -0.4, 2.4, 4.37), inside])["diff/tap.22"] == []
+    x, _ = found["diff/tap.22"][0]
+    assert (x < 1.2) == (short_side == "left")
 
 
 def test_diff_outside_hvi(tmp_path):
