@@ -202,8 +202,10 @@ def marked_alone(arrays):
     return marked
 
 
-def test_tap_and_fill_end_a_row(marked_alone):
-    assert marked_alone & {"uf_tap_1", "uf_fill_1", "uf_fill_2", "uf_fill_4", "uf_fill_8"} == set()
+def test_cells_without_diffusion_end_a_row(layouts, marked_alone):
+    without = {name for name in CELLS if not layouts[name].on("diff")}
+    assert "uf_tap_1" in without and "uf_inv_1" not in without
+    assert marked_alone & without == set()
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss plan:row-ends: a cell with diffusion 0.165 um "
